@@ -1,0 +1,64 @@
+* lirano_core: ESCO pair, gate dividers, switched bank and varactors
+
+* Bank unit: one differential step of about 0.12 pF a side.
+* The switch nodes idle at VBIAS when off (junctions reverse biased, small
+* swing across the off device) and at ground when on (full gate drive).
+.subckt lirano_core_unit TANKP TANKN BIT BIAS VSS
+XCP TANKP na cap_cmim w=9u l=9u                 ; 0.123 pF, one code step
+XCN TANKN nb cap_cmim w=9u l=9u
+XSW na BIT nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u   ; 26 ohm at 1.08 V, unit Q near 40
+XRA na BIAS VSS rppd w=0.5u l=38u b=0            ; 20 kohm, well above the 4 kohm of the off node
+XRB nb BIAS VSS rppd w=0.5u l=38u b=0
+.ends lirano_core_unit
+
+.subckt lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0
+
+* Cross-coupled pair
+XM1 TANKP gp TAIL VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=353u pd=332u   ; 1 mA at gm/ID near 18
+XM2 TANKN gn TAIL VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
+
+* Gate dividers, n = C1 / (C1 + C2 + Cgs) near 0.74
+XC1P TANKN gp cap_cmim w=32.6u l=32.6u         ; C1 1.6 pF
+XC2P gp VSS cap_cmim w=8.9u l=8.9u             ; C2 0.12 pF, plus about 0.45 pF of Cgs
+XC1N TANKP gn cap_cmim w=32.6u l=32.6u
+XC2N gn VSS cap_cmim w=8.9u l=8.9u
+XRGP VBIAS gp VSS rppd w=1u l=76u b=0          ; 20 kohm, 24 kohm seen at the tank
+XRGN VBIAS gn VSS rppd w=1u l=76u b=0
+
+* Varactors, inversion mode, source and drain on VTUNE
+XCCP TANKP vgp cap_cmim w=57.7u l=57.7u        ; 5 pF coupling, five times the largest varactor C
+XCCN TANKN vgn cap_cmim w=57.7u l=57.7u
+XVP VTUNE vgp VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd=100u   ; 1.0 to 0.17 pF
+XVN VTUNE vgn VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd=100u
+* 400 kohm with 6 pF at the gate puts VBIAS and its own noise well below 1 MHz
+XRVP VBIAS vgp VSS rppd w=0.5u l=770u b=0
+XRVN VBIAS vgn VSS rppd w=0.5u l=770u b=0
+
+* Bank bias drivers, supplied from VBIAS so the off level needs no extra rail
+XBI0P bias0 B0 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBI0N bias0 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBI1P bias1 B1 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBI1N bias1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBI2P bias2 B2 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBI2N bias2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Binary bank, units repeated
+XU0 TANKP TANKN B0 bias0 VSS lirano_core_unit
+XU1A TANKP TANKN B1 bias1 VSS lirano_core_unit
+XU1B TANKP TANKN B1 bias1 VSS lirano_core_unit
+XU2A TANKP TANKN B2 bias2 VSS lirano_core_unit
+XU2B TANKP TANKN B2 bias2 VSS lirano_core_unit
+XU2C TANKP TANKN B2 bias2 VSS lirano_core_unit
+XU2D TANKP TANKN B2 bias2 VSS lirano_core_unit
+
+* Centring cap
+XCFP TANKP VSS cap_cmim w=40.7u l=40.7u         ; 2.49 pF, puts code 0 at 1.1 V near 2.64 GHz
+XCFN TANKN VSS cap_cmim w=40.7u l=40.7u
+
+* Wire load estimates
+CWTP TANKP VSS 20f
+CWTN TANKN VSS 20f
+CWT TAIL VSS 15f
+CWGP gp VSS 5f
+CWGN gn VSS 5f
+.ends lirano_core
