@@ -1,0 +1,21 @@
+# Lirano: `make` builds the views and runs the sign-off; `make test` is what CI runs.
+
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+.PHONY: all test signoff build clean
+all: build signoff
+
+include mk/*.mk
+
+build: seq
+
+signoff: build
+	signoff run signoff/lirano.toml
+
+test: build test-isf
+	signoff run signoff/lirano.toml
+	@echo "Open items in signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

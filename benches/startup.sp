@@ -1,0 +1,57 @@
+* Lirano startup: core, tail, inductor and loads at code 7, VTUNE 0.1 V, 150 ns after WAKE, schematic
+
+.include benches/bias.spice
+.include benches/seed.spice
+
+* Weakest start: largest bank, lowest tune, so the smallest settled amplitude.
+* SETTLE stays high as it does in the macro until READY.
+vtunesrc vtsrc 0 0.1
+rtunesrc vtsrc vtune 1k
+vbits bitsrc 0 {vdd}
+rb2 bitsrc b2 1k
+rb1 bitsrc b1 1k
+rb0 bitsrc b0 1k
+vwake wakesrc 0 pwl(0 0 2n 0 2.1n {vdd})
+rwake wakesrc wake 100
+vsettle settlesrc 0 pwl(0 0 2n 0 2.1n {vdd})
+rsettle settlesrc settle 100
+vready readysrc 0 0
+rready readysrc ready 100
+vclkd clkdsrc 0 pulse(0 {vdd} 12.45n 100p 100p 12.4n 25n)
+rclkd clkdsrc clkd 100
+
+xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 lirano_core
+xind tankp tankn vdd lirano_ind
+xtail vdd 0 ibias wake settle tail lirano_tail
+xbufp vdd 0 tankp wake ready outp lirano_buf
+xbufn vdd 0 tankn wake ready outn lirano_buf
+xdet vdd 0 tankp tankn clkd wake trip lirano_det
+coutp outp 0 50f
+coutn outn 0 50f
+ctrip trip 0 10f
+xseed tankp bench_seed t0=4e-9
+
+.control
+set num_threads=1
+save v(tankp) v(tankn) v(trip) v(wake)
+tran 5p 155n 0 5p
+let vd = v(tankp) - v(tankn)
+meas tran twake when v(wake)=0.5 rise=1
+let t1 = twake + 140e-9
+let t2 = twake + 150e-9
+meas tran vpp pp vd from=$&t1 to=$&t2
+let vpp_diff_mv = vpp*1e3
+
+* The detector must trip on this, the smallest amplitude, and never before the swing is there
+let tq = twake + 20e-9
+meas tran tripearly max v(trip) from=0 to=$&tq
+meas tran triplate min v(trip) from=$&t1 to=$&t2
+let half = 0.5*v(wake)[length(v(wake)) - 1]
+let trip_early = tripearly gt half
+let trip_late = triplate gt half
+echo "vpp_diff_mv = $&vpp_diff_mv"
+echo "trip_early = $&trip_early"
+echo "trip_late = $&trip_late"
+echo "source = schematic"
+.endc
+.end

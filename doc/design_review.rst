@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, and a second set of
+cases was raised later by reading the plan again. The table keeps each finding with its failing case,
+its severity, the fix and the test or run that covers it. Rows 1 to 9 are the first review, rows 10
+to 13 the second. A run that has not been made yet is marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Device stress. With 0.53 V a side on drains at VDD, the pair's drain reaches 1.85 V to bulk at
+       1.32 V, over the model card's 1.6 V. The varactor oxide and the off bank switches see similar
+       voltages.
+     - high
+     - Amplitude held near 0.25 V a side at fast. Tank of 2 x 1.0 nH. Varactor AC-coupled and biased
+       from VBIAS, off bank nodes held at VBIAS. The tail was later cut to 1.6 mA (row 12).
+     - Project rows stress_top (top.v_stress_max_v) and stress_tune (tune.v_stress_max_v), at most
+       1.6 V at every corner
+   * - 2
+     - Wake count. EN 1 ns after a REFCLK edge at slow put READY at 249 ns, because the budget left
+       out the register cycle and the sampling edge raced the comparator.
+     - high
+     - Comparator decides on the falling edge, READY on the fourth rising edge after the one that
+       registered TRIP.
+     - Row wake_time (top bench, EN 1 ns after an edge). The logic bench and the sweep of EN over five
+       REFCLK phases at slow are not run yet.
+   * - 3
+     - Tail settling. A registered SETTLE and a slow tail gate net let TRIP fire mid-ramp at fast, so
+       the amplitude at READY fell below 90%.
+     - high
+     - SETTLE = EN AND NOT READY, combinational. 100 uA reference, gate net and filter cap near 3 pF.
+     - top.i_tail_30ns_ma printed; rows wake_time and wake_amplitude
+   * - 4
+     - Sleep with REFCLK running. Flops and an ungated comparator clocked at 40 MHz draw about 7 uA at
+       fast, 85 C.
+     - high
+     - REFCLK gated by EN at the input, comparator clock gated by WAKE, comparator tail cut by WAKE.
+     - Row sleep_current, REFCLK toggling through the sleep bench with the logic on transistors
+   * - 5
+     - Tuning range. bcs cap_cmim moves the bottom of a 2.28 to 2.62 GHz range above 2.400 GHz.
+     - high
+     - Typical range designed for about 2.24 to 2.64 GHz.
+     - Rows band_low, band_high, band_no_gap, code_step and fine_tune at every corner (schematic)
+   * - 6
+     - Headroom at 1.08 V, -40 C with 0.53 V a side: pair and tail cascode cannot both stay saturated.
+     - medium
+     - Resolved by the amplitude of row 1. In the first simulation the tail still collapsed at slow,
+       which row 11 fixes.
+     - Rows function and startup_mismatch at slow
+   * - 7
+     - Start-up from round-off. Without a differential seed the oscillator starts from about 1e-16 V.
+     - medium
+     - Benches add kT/C-sized current kicks into one tank node. A single kick before the tail is up
+       decays, so the benches use a train of kicks every 4 ns from 2 ns after wake.
+     - Stated in benches/seed.spice, used by every oscillating bench
+   * - 8
+     - Supply and corner pairing of the varactor's C-V with its gate at VDD.
+     - medium
+     - The AC-coupled varactor biased from VBIAS removes the supply term.
+     - Crossings run (slow and cold, fast and hot at low supply) not made yet
+   * - 9
+     - CPU time of the top bench with the sequencer on transistors and of one pnoise run per kick.
+     - medium
+     - Top bench runs the sequencer through d_cosim, pnoise applies a node's 16 kicks in one run, the
+       sleep bench keeps the logic on transistors.
+     - CI wall time in the README
+   * - 10
+     - Tuning and phase noise are judged on the schematic core. At slow, code 0 and tune 1.1 V the top
+       of the band has about 36 fF a side of margin, which a layout can use up.
+     - high
+     - Not built yet. The drawn core's extracted netlist must replace the schematic in the tune and
+       pnoise benches, and both must fail when it is missing or older than the layout.
+     - Open item in the pending list
+   * - 11
+     - Bias-resistor noise modulates the varactor and the pair's gate bias, which pure tank and tail
+       kicks leave out.
+     - medium
+     - The pnoise bench measures the frequency sensitivity to the varactor and pair gate bias and adds
+       the noise of the VBIAS source and the rppd network through it. The varactor gates hang on
+       400 kOhm with about 6 pF, so that noise and the VBIAS source noise fall well below 1 MHz.
+     - pnoise bench (pn_bias breakdown)
+   * - 12
+     - Device stress at code 0. With a fixed inductor series resistance the tank resistance rises with
+       frequency squared, so at fast, code 0 and tune 1.1 V (2.8 GHz) the drain passes 1.6 V to bulk
+       although code 4 is safe. No bench looked there.
+     - high
+     - The tune bench prints the largest terminal voltage over all codes and tunes. The first
+       simulation gave 1.611 V with a 1.8 mA tail, so the tail mirror was set to 1:16 (1.6 mA).
+     - Project row stress_tune at every corner
+   * - 13
+     - The detector's trip level was never run with mismatch or at the weakest code. At slow, code 7
+       and tune 0.1 V the settled amplitude is smallest, and a few offsets together could stop TRIP
+       for good.
+     - high
+     - The startup bench runs code 7 and tune 0.1 V with the detector, replica and comparator as
+       loads, and reads TRIP as well as the swing. The replica gates are coupled to both tank sides,
+       so they follow the tank's common mode at wake.
+     - Project rows trip_weakest and trip_not_early, 30 fixed-seed mismatch samples at slow

@@ -1,0 +1,76 @@
+# Output buffer and amplitude detector
+
+## Output buffer (lirano_buf)
+
+Each tank side drives one buffer. The tank node is AC-coupled (96 fF cap_cmim) into a preamplifier of
+two resistor-loaded NMOS stages. The first stage is self-biased by a 47 kOhm rppd from its drain to its
+gate. The second stage has the same current density, so it sits at the same DC level. The preamplifier
+drives an AC-coupled self-biased CMOS inverter (3u/6u, 47 kOhm feedback), a squaring inverter of the same
+ratio, a NAND2 that forces its output high while READY is low, and a 4u/10u output inverter. OUT is
+therefore low while READY is low and follows the tank in phase once READY is high. Two PMOS headers cut
+the supply while WAKE is low. The WAKE and READY inverters stay on the real rail, and a small pull-down
+driven from READY's inverter holds OUT low in sleep, when the NAND has lost its rail.
+
+We do not use a self-biased CMOS inverter as the first stage, because its trip point at 1.08 V, ss,
+-40 C is in weak inversion (1.8 uA/um). There its gain into the next stage falls below 1 at 2.15 GHz.
+The preamplifier and the self-biased inverter share one header, and the logic stages use the other. With
+every CMOS stage on one rail, the crowbar current of the driver closed a positive loop through the header
+back into the self-biased inverter (return ratio of -5 at DC).
+
+The self-biased inverter is kept small because its gate loads the second stage through the coupling cap,
+and it now drives only the squaring inverter. In the earlier cut it drove a 24u inverter ahead of a NOR, and
+at slow its output did not reach the rails. The squaring inverter restores full swing before the READY
+gate, so the gate's trip point no longer sets the duty cycle. The second feedback resistor was 94 kOhm.
+Shortening it to 47 kOhm raised the slow phase margin, because the rppd's own capacitance at the inverter
+output adds lag.
+
+| Port | Dir | Use |
+|---|---|---|
+| VDD, VSS | supply | |
+| IN | in | tank node, AC-coupled |
+| WAKE | in | low cuts both headers |
+| READY | in | low forces OUT low |
+| OUT | out | CMOS into 50 fF |
+
+The cell file also holds lirano_buf_open, which is the same buffer with both self-bias loops open at the
+input end of their feedback resistors. The buffer_loop testbench breaks each loop there and measures it by
+voltage and current injection, with the other loop closed. It prints the lower phase margin as pm_deg.
+
+### Measured figures (schematic)
+
+The transient runs are dev decks outside the repository, run with ngspice at the named corner. The tank
+side is driven by a sine about VDD through 180 Ohm, WAKE and READY are driven through 200 Ohm with 100 ps
+edges, and OUT is loaded with 50 fF. Figures are taken from 50 to 60 ns. Duty cycle and supply current are
+for one side, and rise and fall are 10 to 90%. OUT stayed below 13 mV before READY rose in every run.
+
+| Run (deck, corner) | Input | Supply current | Duty cycle | Rise / fall |
+|---|---|---|---|---|
+| dev transient, tt | 0.20 V, 2.45 GHz | 0.85 mA | 47.7% | 70 / 54 ps |
+| dev transient, slow | 0.12 V, 2.14 GHz | 0.59 mA | 48.3% | 95 / 79 ps |
+| dev transient, slow | 0.20 V, 2.5 GHz | 0.66 mA | 49.4% | 94 / 79 ps |
+| dev transient, fast | 0.25 V, 2.8 GHz | 1.13 mA | 47.2% | 54 / 44 ps |
+
+| Run (deck, corner) | pm_deg | ugf_mhz |
+|---|---|---|
+| buffer_loop, tt (signoff sim, schematic) | 71.0 | 220 |
+| buffer_loop, slow (signoff sim, schematic) | 71.8 | 88 |
+| buffer_loop, fast (signoff sim, schematic) | 78.2 | 299 |
+
+The input loop has about 108 degrees at every corner, so pm_deg is always the inverter loop.
+
+In the dev sleep deck at fast, WAKE and READY fall at 20 and 30 ns with the tank still swinging 0.25 V, and
+the current is averaged from 0.9 to 1 us. One side draws 0.087 uA with OUT at 3 uV. The vddd rail floats
+near VDD in sleep, because only leakage discharges it, while vdda falls to 14 mV through the preamplifier.
+
+The small-signal input capacitance at IN is 11 to 12 fF at 2.45 GHz (dev AC deck, tt, slow and fast).
+It does not include the bottom-plate capacitance of the coupling cap, which the schematic model of cap_cmim
+leaves out.
+
+The supply current at typical is 0.85 mA a side, against a plan of 0.5 mA. In the dev transient at tt
+with zero-volt probes in each branch, the preamplifier takes 0.38 mA, the self-biased inverter 0.08 mA
+and the logic stages with the 50 fF load 0.39 mA. Halving the preamplifier current or shrinking the
+self-biased inverter further failed at slow with 0.2 V at 2.5 GHz.
+
+## Amplitude detector (lirano_det)
+
+The detector has not been written yet.
