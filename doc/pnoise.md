@@ -20,7 +20,7 @@ Every pin is driven the way the other benches drive it:
 | WAKE | {vdd} through 1 kOhm |
 | SETTLE | {vdd} through 1 kOhm, falling to 0 at 30 ns with a 100 ps edge |
 | IBIAS | 100 uA from a kit PMOS mirror (sg13_lv_pmos, junction areas given) |
-| VBIAS | 0.8 V through 10 kOhm |
+| VBIAS | 1.0 V through 10 kOhm |
 | VTUNE | 0.6 V through 1 kOhm |
 | B2, B1, B0 | {vdd} or 0 through 1 kOhm |
 
