@@ -30,9 +30,9 @@ XCCP TANKP vgp cap_cmim w=57.7u l=57.7u        ; 5 pF coupling, five times the l
 XCCN TANKN vgn cap_cmim w=57.7u l=57.7u
 XVP VTUNE vgp VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd=100u   ; 1.0 to 0.17 pF
 XVN VTUNE vgn VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd=100u
-* 400 kohm with 6 pF at the gate puts VBIAS and its own noise well below 1 MHz
-XRVP VBIAS vgp VSS rppd w=0.5u l=770u b=0
-XRVN VBIAS vgn VSS rppd w=0.5u l=770u b=0
+* 1.2 Mohm with 6 pF at the gate puts VBIAS and its own noise well below 1 MHz
+XRVP VBIAS vgp VSS rppd w=0.5u l=2310u b=0
+XRVN VBIAS vgn VSS rppd w=0.5u l=2310u b=0
 
 * Bank bias drivers, supplied from VBIAS so the off level needs no extra rail
 XBI0P bias0 B0 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

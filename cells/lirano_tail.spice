@@ -17,8 +17,11 @@ XMRC gm gc y VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.
 XMREF y gm VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u          ; 100 uA at about 0.18 V overdrive
 
 * Gate filter, bypassed while SETTLE is high
-XRF gm gtail VSS rppd w=0.5u l=96u b=0            ; 50 kohm
-XCF gtail VSS cap_cmim w=31.6u l=31.6u            ; 1.5 pF, corner near 1.2 MHz with the gate
+* The corner sits near 14 kHz, so the mirror's and the resistor's own noise are
+* 30 dB down at 1 MHz, where they would otherwise reach the tank through the pushing.
+XRF1 gm gf VSS rppd w=0.5u l=1923u b=0           ; 1 Mohm
+XRF2 gf gtail VSS rppd w=0.5u l=1923u b=0        ; 1 Mohm
+XCF gtail VSS cap_cmim w=57.7u l=57.7u            ; 5 pF, since the resistor noise left at 1 MHz falls as 1/C^2
 XBYN gm SETTLE gtail VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u   ; a few kohm at slow, cold
 XBYP gm settleb gtail VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 

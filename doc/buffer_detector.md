@@ -73,4 +73,31 @@ self-biased inverter further failed at slow with 0.2 V at 2.5 GHz.
 
 ## Amplitude detector (lirano_det)
 
-The detector has not been written yet.
+Each tank side is AC-coupled (96 fF cap_cmim) into the gate of an NMOS source follower (4u/1u). The two
+followers share one hold node with a 0.1 pF cap_cmim and a 50 kOhm bleed, so the hold node follows the
+upper peaks of both sides. A replica of the same two followers and bleed, with no swing at its gates,
+sets the reference. A divider of 50 kOhm, 1 kOhm and 65 kOhm from a header that WAKE switches biases
+the detector gates at the lower tap and the replica gates at the upper tap, so the replica starts about
+10 mV higher. TRIP therefore needs a swing large enough to lift the hold node over that offset and over
+the follower's own compression.
+
+The replica gates are coupled to both tank sides through half-size caps. They see the common-mode step
+of the tank at wake exactly as the detector gates do, and none of the differential swing.
+
+A PMOS-input StrongARM compares hold and reference while its clock input is low, so it decides on the
+falling edge of CLKD, and an SR latch of NOR gates holds the result. An arming latch lets the first
+decision happen only on a falling CLKD edge that follows a high phase. Without it the comparator
+decided the moment WAKE rose, on hold and replica nodes that were still charging (see the design
+failures note). WAKE low clears the SR latch, cuts the divider and shorts the hold and reference caps.
+
+| Port | Dir | Use |
+|---|---|---|
+| VDD, VSS | supply | |
+| INP, INN | in | tank nodes, AC-coupled |
+| CLKD | in | comparator clock, decides on its falling edge |
+| WAKE | in | low clears TRIP and discharges the detector |
+| TRIP | out | high once hold has been above the reference at a decision |
+
+The follower gate area (4 um2) keeps the offset of each matched pair near 2 mV sigma. The project rows
+trip_weakest and trip_not_early run the detector, replica and comparator with mismatch (30 fixed seeds)
+at slow, code 7 and VTUNE 0.1 V, which is where the settled amplitude is smallest.
