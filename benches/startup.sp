@@ -17,7 +17,10 @@ vsettle settlesrc 0 pwl(0 0 2n 0 2.1n {vdd})
 rsettle settlesrc settle 100
 vready readysrc 0 0
 rready readysrc ready 100
-vclkd clkdsrc 0 pulse(0 {vdd} 12.45n 100p 100p 12.4n 25n)
+* Comparator clock at its earliest phase in the macro: the sequencer passes CLKD only once its reset
+* synchroniser has released, two REFCLK rising edges after EN, so the first falling edge comes 37.5 ns
+* after WAKE at the soonest.
+vclkd clkdsrc 0 pulse(0 {vdd} 27.1n 100p 100p 12.4n 25n)
 rclkd clkdsrc clkd 100
 
 xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 lirano_core
@@ -42,9 +45,12 @@ let t2 = twake + 150e-9
 meas tran vpp pp vd from=$&t1 to=$&t2
 let vpp_diff_mv = vpp*1e3
 
-* The detector must trip on this, the smallest amplitude, and never before the swing is there
-let tq = twake + 20e-9
-meas tran tripearly max v(trip) from=0 to=$&tq
+* The detector must trip on this, the smallest amplitude, and never before the swing has reached 40% of
+* its settled peak, the lower bound of the trip level.
+meas tran ampfinal max vd from=$&t1 to=$&t2
+let a40 = 0.4*ampfinal
+meas tran t40 when vd=$&a40 rise=1
+meas tran tripearly max v(trip) from=0 to=$&t40
 meas tran triplate min v(trip) from=$&t1 to=$&t2
 let half = 0.5*v(wake)[length(v(wake)) - 1]
 let trip_early = tripearly gt half

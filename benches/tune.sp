@@ -1,10 +1,13 @@
 * Lirano tune: bank codes 0 to 7 at VTUNE 0.1, 0.6 and 1.1 V, schematic
 
 .include benches/bias.spice
-.include benches/seed.spice
 .param code=0 vtune=0.6
 
 * Pins
+* The macro is awake from the start, as it is long after READY: the operating
+* point then holds the settled tail-filter charge, which a short SETTLE pulse
+* would not reach through the 10 us filter. A 0.2 pF-sized kick starts the
+* tank near its final swing, so the frequency is read 20 to 45 ns in.
 vtunesrc vtsrc 0 {vtune}
 rtunesrc vtsrc vtune 1k
 vb2 b2src 0 {vdd*floor(code/4)}
@@ -13,16 +16,17 @@ vb0 b0src 0 {vdd*(code-2*floor(code/2))}
 rb2 b2src b2 1k
 rb1 b1src b1 1k
 rb0 b0src b0 1k
-vwake wakesrc 0 pwl(0 0 1n 0 1.1n {vdd})
+vwake wakesrc 0 {vdd}
 rwake wakesrc wake 100
-vsettle settlesrc 0 pwl(0 0 1n 0 1.1n {vdd} 40n {vdd} 40.1n 0)
+vsettle settlesrc 0 0
 rsettle settlesrc settle 100
-vready readysrc 0 pwl(0 0 1n 0 1.1n {vdd})
+vready readysrc 0 {vdd}
 rready readysrc ready 100
 vclkd clkdsrc 0 0
 rclkd clkdsrc clkd 100
 
-xseed tankp bench_seed t0=2e-9
+* Start kick: 2 mA for 0.1 ns, about 0.2 V across the tank
+ikick tankp tankn pwl(0 0 1n 0 1.05n 2m 1.15n 2m 1.2n 0)
 
 xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 lirano_core
 xind tankp tankn vdd lirano_ind
@@ -44,11 +48,11 @@ foreach c 0 1 2 3 4 5 6 7
     alterparam vtune = $vt
     reset
     save v(tankp) v(tankn) v(tail) v(vtune) v(xcore.gp) v(xcore.gn) v(xcore.vgp) v(xcore.vgn) v(xcore.xu0.na) v(xcore.xu0.nb) v(xcore.xu2a.na) v(xcore.xu2a.nb) v(b0) v(b2)
-    tran 5p 110n 70n 5p
+    tran 5p 45n 20n 5p
     let vd = v(tankp) - v(tankn)
     meas tran tfirst when vd=0 rise=2
-    meas tran tlast when vd=0 rise=60
-    let freq[idx] = 58/(tlast - tfirst)
+    meas tran tlast when vd=0 rise=52
+    let freq[idx] = 50/(tlast - tfirst)
     let s1 = vecmax(v(tankp))
     let s2 = vecmax(v(tankn))
     let s3 = vecmax(abs(v(tankp) - v(xcore.gp)))

@@ -52,8 +52,8 @@ XU2C TANKP TANKN B2 bias2 VSS lirano_core_unit
 XU2D TANKP TANKN B2 bias2 VSS lirano_core_unit
 
 * Centring cap
-XCFP TANKP VSS cap_cmim w=40.7u l=40.7u         ; 2.49 pF, puts code 0 at 1.1 V near 2.64 GHz
-XCFN TANKN VSS cap_cmim w=40.7u l=40.7u
+XCFP TANKP VSS cap_cmim w=39.8u l=39.8u         ; 2.38 pF, puts code 0 at 1.1 V near 2.65 GHz (tt)
+XCFN TANKN VSS cap_cmim w=39.8u l=39.8u
 
 * Wire load estimates
 CWTP TANKP VSS 20f

@@ -17,7 +17,7 @@ XMRC gm gc y VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.
 XMREF y gm VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u          ; 100 uA at about 0.18 V overdrive
 
 * Gate filter, bypassed while SETTLE is high
-* The corner sits near 14 kHz, so the mirror's and the resistor's own noise are
+* The corner sits near 16 kHz (2 Mohm, 5 pF), so the mirror's and the resistor's own noise are
 * 30 dB down at 1 MHz, where they would otherwise reach the tank through the pushing.
 XRF1 gm gf VSS rppd w=0.5u l=1923u b=0           ; 1 Mohm
 XRF2 gf gtail VSS rppd w=0.5u l=1923u b=0        ; 1 Mohm

@@ -36,7 +36,8 @@ to 13 the second. A run that has not been made yet is marked as such.
      - Tail settling. A registered SETTLE and a slow tail gate net let TRIP fire mid-ramp at fast, so
        the amplitude at READY fell below 90%.
      - high
-     - SETTLE = EN AND NOT READY, combinational. 100 uA reference, gate net and filter cap near 3 pF.
+     - SETTLE = EN AND NOT READY, combinational. 100 uA reference. The gate filter is 2 MOhm and 5 pF
+       for phase noise (row 11), so the bypass carries the whole wake charging.
      - top.i_tail_30ns_ma printed; rows wake_time and wake_amplitude
    * - 4
      - Sleep with REFCLK running. Flops and an ungated comparator clocked at 40 MHz draw about 7 uA at
@@ -84,16 +85,19 @@ to 13 the second. A run that has not been made yet is marked as such.
        kicks leave out.
      - medium
      - The pnoise bench measures the frequency sensitivity to the varactor and pair gate bias and adds
-       the noise of the VBIAS source and the rppd network through it. The varactor gates hang on
-       400 kOhm with about 6 pF, so that noise and the VBIAS source noise fall well below 1 MHz.
-     - pnoise bench (pn_bias breakdown)
+       the noise of the VBIAS source, the tune pin's source and the rppd network through it. With
+       400 kOhm on the varactor gates the bias part was -110.5 dBc/Hz at typical, code 0; the varactor
+       gate resistors are now 1.2 MOhm, and the bias part is -112.7, most of it the tune pin's 1 kOhm
+       source (signoff sim pnoise at tt, 2026-12-24; the note on the phase-noise attempts).
+     - pnoise bench (bias part in pnoise.json), row phase_noise at every corner
    * - 12
      - Device stress at code 0. With a fixed inductor series resistance the tank resistance rises with
        frequency squared, so at fast, code 0 and tune 1.1 V (2.8 GHz) the drain passes 1.6 V to bulk
        although code 4 is safe. No bench looked there.
      - high
-     - The tune bench prints the largest terminal voltage over all codes and tunes. The first
-       simulation gave 1.611 V with a 1.8 mA tail, so the tail mirror was set to 1:16 (1.6 mA).
+     - The tune bench prints the largest terminal voltage over all codes and tunes. With a 1.8 mA tail
+       the tune deck at fast, code 0 gave 1.598 V, too close to the limit, so the tail mirror was set
+       to 1:16 (1.6 mA), which gave 1.563 V (Design failures and their fixes, "Drain stress at fast, code 0").
      - Project row stress_tune at every corner
    * - 13
      - The detector's trip level was never run with mismatch or at the weakest code. At slow, code 7
@@ -102,5 +106,8 @@ to 13 the second. A run that has not been made yet is marked as such.
      - high
      - The startup bench runs code 7 and tune 0.1 V with the detector, replica and comparator as
        loads, and reads TRIP as well as the swing. The replica gates are coupled to both tank sides,
-       so they follow the tank's common mode at wake.
-     - Project rows trip_weakest and trip_not_early, 30 fixed-seed mismatch samples at slow
+       so they follow the tank's common mode at wake. The comparator clock starts only once the
+       sequencer's reset has released, so no decision is made on unsettled detector nodes, and the
+       bench clocks it at that earliest phase.
+     - Project rows trip_weakest (TRIP held 140 to 150 ns after wake) and trip_not_early (no TRIP
+       before the swing first reaches 40% of its settled peak), 30 fixed-seed mismatch samples at slow

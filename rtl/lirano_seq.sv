@@ -28,7 +28,10 @@ module lirano_seq (
 
     // Outputs
     assign WAKE   = EN;
-    assign CLKD   = clock & WAKE;
+    // The comparator clock waits for the released reset, so its first decision falls at least one and a
+    // half REFCLK periods after EN, when the detector hold and replica nodes have settled. A decision
+    // before that could not be registered anyway, since the TRIP register is held in reset until then.
+    assign CLKD   = clock & WAKE & reset_n;
     assign READY  = ready_q & EN;
     assign SETTLE = EN & ~READY;
 

@@ -50,5 +50,30 @@ resistors and removing the divider caps brought the trip to about 51 ns at tt an
 ## CMOS input stage of the buffer at slow
 
 A self-biased CMOS inverter as the buffer's first stage sits in weak inversion at slow (1.8 uA/um at its
-trip point) and has no gain left at 2.15 GHz. The buffer now starts with two resistor-loaded NMOS stages.
-Its slow corner still fails, which the pending list carries.
+trip point) and has no gain left at 2.15 GHz. The buffer now starts with two resistor-loaded NMOS stages,
+and at slow it gives full swing at 48.3% duty cycle from 0.12 V at 2.14 GHz (dev transient deck at slow;
+the buffer and detector note).
+
+## Tail gate-net noise sets the phase noise
+
+With a 50 kOhm, 1.5 pF filter at the tail gate (corner near 2 MHz), the first ISF estimate at typical
+gave -99.7 dBc/Hz at 1 MHz for code 0, against the specification's -108. The largest part, -100.2, was
+the noise of the tail gate net: the mirror's and the filter resistor's noise pass the filter almost
+unattenuated at 1 MHz, move the tail current, and the current moves the frequency by about -37 MHz/mA
+(pushing). The next part, -110.5, was the bias noise on the varactor gates through their 400 kOhm rppd
+and the tune pin's 1 kOhm source (signoff sim pnoise at tt, 2026-12-24). The filter is now
+2 MOhm and 5 pF (corner near 16 kHz) and the varactor gate resistors 1.2 MOhm, which gave -110.3 dBc/Hz
+at code 0 in the same bench. The attempts are in the note on the phase-noise attempts.
+
+## Detector decides before it has settled
+
+In the top bench at slow, with the 5 pF tail filter, TRIP went high at 64 ns, after the first falling
+CLKD edge 11.5 ns after EN. The hold and replica nodes were still near 0 V then (they settle at about
+0.2 V by 90 ns) and hold minus reference was -0.6 mV, so the comparator decided on noise; the next
+decisions were right (signoff sim top at slow, 2026-12-24). The sequencer now passes CLKD only after its
+reset synchroniser has released, so the first decision comes at least 37.5 ns after EN; no decision
+before that could have been registered. The startup bench clocks the comparator at that earliest phase
+and now counts a TRIP as early if it comes before the swing has first reached 40% of its settled peak.
+With the change the top bench at slow gave no error and READY at 199.4 ns, as before (signoff sim top at
+slow, 2026-12-24), and the startup bench at slow without mismatch reached 40% of the peak at 85.5 ns with
+no TRIP before it (signoff sim startup at slow, samples 0, 2026-12-24).

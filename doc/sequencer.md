@@ -15,7 +15,7 @@ flip-flops with an asynchronous reset, written in rtl/lirano_seq.sv and clocked 
 | WAKE | out | EN through a buffer, enables the tail, detector and buffers |
 | SETTLE | out | EN AND NOT READY, holds the tail filter bypass on |
 | READY | out | amplitude settled, low in sleep |
-| CLKD | out | REFCLK gated by EN, clocks the comparator |
+| CLKD | out | REFCLK gated by EN and by the released reset, clocks the comparator |
 
 ## Sequence
 
@@ -24,8 +24,8 @@ described below, with EN rising at 20 ns (1 ns after a REFCLK rising edge) and T
 
 | Step | Event | Time (ns) |
 |---|---|---|
-| EN rises | WAKE and SETTLE follow through gates, CLKD passes a shortened first pulse | 20.1 |
-| Edges 1 and 2 | reset synchroniser fills, the other registers leave reset | 20.2, 44.2 |
+| EN rises | WAKE and SETTLE follow through gates, CLKD stays low | 20.1 |
+| Edges 1 and 2 | reset synchroniser fills, the other registers leave reset, CLKD starts after edge 2 | 20.2, 44.2 |
 | TRIP rises | comparator output, sampled on the next rising edge | 60 |
 | Edge 3 | TRIP registered | 69.2 |
 | Edges 4 to 6 | count 1 to 3 | 94.2 to 144.2 |
@@ -48,6 +48,12 @@ is the asynchronous reset of the TRIP register, the counter and the READY regist
 clock-to-output delay after EN falls. READY is also ANDed with EN, so it falls within a gate delay. The
 two synchroniser cycles pass during start-up, well before the detector can trip (about 50 ns), so they add
 nothing to the wake time.
+
+CLKD is the gated clock ANDed with WAKE and with the synchroniser's output, so the comparator makes its
+first decision on the falling edge after edge 2, at least 37.5 ns after EN. Earlier decisions could not be
+registered, since the TRIP register is still in reset, and the first of them came before the detector's
+hold and replica nodes had settled: at slow the comparator tripped on noise 11.5 ns after EN (see
+design_failures.md, "Detector decides before it has settled").
 
 ## Views
 
@@ -73,7 +79,9 @@ A bench includes one view or the other:
 ## Results
 
 These runs used development decks outside the repository, with pins driven through 100 Ohm with 100 ps
-edges and each output loaded by a kit inv_2.
+edges and each output loaded by a kit inv_2. They were made before CLKD was gated by the released reset;
+that change touches CLKD alone, and after it the sequencer was run in the top bench only (see the README's
+table of results).
 
 | Run | Corner | Result |
 |---|---|---|

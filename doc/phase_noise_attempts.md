@@ -1,0 +1,28 @@
+# Phase-noise attempts
+
+The specification asks for at most -108 dBc/Hz at 1 MHz offset at every corner, and sets -115 dBc/Hz
+as a stretch goal at typical. Each attempt below is one change and the figure of the ISF estimate
+(`pn_1mhz_dbc`, the worse of codes 0 and 7 at VTUNE 0.6 V) that it gave. Every run was
+`signoff sim signoff/lirano.toml pnoise --corner tt` on the schematic core, on 2026-12-24. The parts are
+the per-source terms that the bench writes to pnoise.json.
+
+| Attempt | Change | pn_1mhz_dbc, code 0 | Largest parts |
+|---|---|---|---|
+| baseline | tail filter 50 kOhm / 1.5 pF, varactor gate rppd 400 kOhm | -99.67 | tail gate net -100.2, bias -110.5 (tune pin source -113.0, varactor gate resistors -113.3), pair -121.3, tank -121.4 |
+| 1 | tail filter 2 MOhm / 2.5 pF | -108.11 | tail gate net -114.3, then bias |
+| 2 | tail filter 2 MOhm / 5 pF, varactor gate rppd 1.2 MOhm | -110.31 (code 7: -111.63) | tail -116.4, bias -112.7 (tune pin source -113.2), pair -120.8, tank -121.2 |
+
+The centring cap was then enlarged to 2.38 pF to bring the band into place (tuning, not noise), and the
+same bench gave -110.17 dBc/Hz at typical.
+
+After attempt 2 the binding row (-108) is met at typical with 2.3 dB of margin; the stretch goal
+(-115) is not. What is left is the noise of the tune pin's own 1 kOhm source through the varactor slope
+(K about 780 MHz/V at code 0, 0.6 V), the tail and the pair, each within 4 dB of the others. The
+bench's tune pin source stays 1 kOhm, as in every other bench: it stands for the driver of a real
+system, and lowering it only in this bench would hide a term that the user will see.
+
+Ideas not tried yet, for the stretch goal: a lower varactor slope at mid tune (two varactor halves
+biased apart, so their C-V steps do not coincide), larger bank steps with a smaller varactor, or more
+tail current where the drain stress allows it (fast corner, code 0 binds).
+
+The slow and fast figures of attempt 2 come from the full run that the README names.
