@@ -10,7 +10,7 @@ XIWN wakeb WAKE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * RTRIP sets the trip level: the replica gates sit IDIV * RTRIP above the detector gates.
 XHDR vdiv wakeb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRTOP vdiv vref VSS rppd w=0.5u l=95u b=0            ; 50 kohm
-XRTRIP vref vdet VSS rppd w=1u l=3.6u b=0             ; 1 kohm, about 10 mV at 1.2 V
+XRTRIP vref vdet VSS rppd w=1u l=7.2u b=0             ; 2 kohm, about 20 mV at 1.2 V: trip near 64% of the smallest settled swing
 XRBOT vdet VSS VSS rppd w=0.5u l=124u b=0            ; 65 kohm, detector gates near 0.65 V
 
 * Detector followers, AC-coupled to the tank
@@ -61,14 +61,30 @@ XE2P evalb clkdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XE1N evalb armed e1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XE2N e1 clkdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* Preamplifier ahead of the StrongARM, on while WAKE is high
+* Without it the StrongARM alone had about 5 mV sigma of offset at slow, most of it from its
+* minimum-size latch, against a trip margin of 7.5 mV. A PMOS pair (low input common mode)
+* with resistor loads gives a gain near 4 at slow, and isolates hold and ref from the kickback.
+XPH vph wakeb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; header, 40 mV drop at fast
+XPB pb pb vph VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; bias diode, 13 uA at slow
+XRB pb VSS VSS rppd w=0.5u l=45u b=0                                                         ; 24 kohm sets the bias current
+XPT ptail pb vph VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; tail, mirrors the diode
+XP1 ar hold ptail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u       ; 8 um2 for 0.8 mV sigma a device
+XP2 ah ref ptail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XRL1 ar VSS VSS rppd w=0.5u l=57u b=0                                                        ; 30 kohm: 0.2 V out at slow, 0.35 V at fast
+XRL2 ah VSS VSS rppd w=0.5u l=57u b=0
+* ah rises and ar falls when hold rises above ref.
+
 * StrongARM, PMOS input for the low common mode, evaluates while evalb is low
+* Input pair and latch larger than minimum: their offset, divided by the preamplifier's gain,
+* stays near 1 mV.
 XT1 tail evalb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1 x1 hold tail VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 x2 ref tail VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM3 outn outp x1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 outp outn x2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5 outn outp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6 outp outn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1 x1 ah tail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XM2 x2 ar tail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XM3 outn outp x1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 outp outn x2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 outn outp VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 outp outn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XR1 x1 evalb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR2 x2 evalb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR3 outn evalb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -98,4 +114,6 @@ CWH hold VSS 2f
 CWR ref VSS 2f
 CWO outp VSS 1f
 CWN outn VSS 1f
+CWA ah VSS 1f
+CWB ar VSS 1f
 .ends lirano_det

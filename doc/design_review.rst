@@ -108,6 +108,8 @@ to 13 the second. A run that has not been made yet is marked as such.
        loads, and reads TRIP as well as the swing. The replica gates are coupled to both tank sides,
        so they follow the tank's common mode at wake. The comparator clock starts only once the
        sequencer's reset has released, so no decision is made on unsettled detector nodes, and the
-       bench clocks it at that earliest phase.
+       bench clocks it at that earliest phase. The first mismatch run showed the case: the
+       comparator's offset (5 mV sigma) exceeded the margin, so a preamplifier now sits ahead of the
+       StrongARM and the trip level moved to 64% of the smallest settled swing.
      - Project rows trip_weakest (TRIP held 140 to 150 ns after wake) and trip_not_early (no TRIP
        before the swing first reaches 40% of its settled peak), 30 fixed-seed mismatch samples at slow

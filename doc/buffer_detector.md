@@ -76,16 +76,31 @@ self-biased inverter further failed at slow with 0.2 V at 2.5 GHz.
 Each tank side is AC-coupled (96 fF cap_cmim) into the gate of an NMOS source follower (4u/1u). The two
 followers share one hold node with a 0.1 pF cap_cmim and a 50 kOhm bleed, so the hold node follows the
 upper peaks of both sides. A replica of the same two followers and bleed, with no swing at its gates,
-sets the reference. A divider of 50 kOhm, 1 kOhm and 65 kOhm from a header that WAKE switches biases
+sets the reference. A divider of 50 kOhm, 2 kOhm and 65 kOhm from a header that WAKE switches biases
 the detector gates at the lower tap and the replica gates at the upper tap, so the replica starts about
-10 mV higher. TRIP therefore needs a swing large enough to lift the hold node over that offset and over
+20 mV higher. TRIP therefore needs a swing large enough to lift the hold node over that offset and over
 the follower's own compression.
+
+With a sine on both tank sides at 2.12 GHz through 100 Ohm (dev detector deck at slow, hold minus
+reference averaged from 120 to 150 ns), hold minus reference is -14.1 mV with no swing, -6.6 mV at
+55 mV a side, +1.3 mV at 80 mV and +17.7 mV at 120 mV. The smallest settled swing, at slow, code 7 and
+VTUNE 0.1 V, is 118 mV a side (110 mV in the worst mismatch sample), so the trip level, near 76 mV,
+is 64% of it; at 40% of it (47 mV) hold is still 8.5 mV below the reference. The detector's response
+is nearly square-law at small swings, which keeps it quiet until the swing is well up.
 
 The replica gates are coupled to both tank sides through half-size caps. They see the common-mode step
 of the tank at wake exactly as the detector gates do, and none of the differential swing.
 
-A PMOS-input StrongARM compares hold and reference while its clock input is low, so it decides on the
-falling edge of CLKD, and an SR latch of NOR gates holds the result. An arming latch lets the first
+A PMOS-pair preamplifier with 30 kOhm loads (gain near 4 at slow) drives a PMOS-input StrongARM,
+which compares while its clock input is low, so it decides on the falling edge of CLKD, and an SR latch
+of NOR gates holds the result. The preamplifier is there for offset: the StrongARM alone, with a
+minimum-size latch, had 5.0 mV sigma of input offset at slow, against a margin of 7.5 mV between
+hold and reference with no swing, and 4 of 30 mismatch samples tripped before the swing was there
+(signoff run in CI on a clean clone, 2026-12-24). With
+the preamplifier and a larger StrongARM the comparator's sigma is 1.7 mV (dev comparator deck at slow,
+30 seeds, hold ramped against reference by 0.67 mV a decision), and the followers and divider add
+1.6 mV (operating point, 30 seeds). The preamplifier also keeps the StrongARM's kickback off the hold
+and reference nodes. An arming latch lets the first
 decision happen only on a falling CLKD edge that follows a high phase. Without it the comparator
 decided the moment WAKE rose, on hold and replica nodes that were still charging (see the design
 failures note). WAKE low clears the SR latch, cuts the divider and shorts the hold and reference caps.
@@ -98,6 +113,9 @@ failures note). WAKE low clears the SR latch, cuts the divider and shorts the ho
 | WAKE | in | low clears TRIP and discharges the detector |
 | TRIP | out | high once hold has been above the reference at a decision |
 
-The follower gate area (4 um2) keeps the offset of each matched pair near 2 mV sigma. The project rows
+The follower gate area (4 um2) keeps the offset of each follower near 2 mV sigma. The project rows
 trip_weakest and trip_not_early run the detector, replica and comparator with mismatch (30 fixed seeds)
-at slow, code 7 and VTUNE 0.1 V, which is where the settled amplitude is smallest.
+at slow, code 7 and VTUNE 0.1 V, which is where the settled amplitude is smallest. With the
+preamplifier and the 2 kOhm tap, no sample tripped before the swing first reached 40% of its settled
+peak, and every sample held TRIP 140 to 150 ns after WAKE (signoff sim startup at slow, 30 samples,
+2026-12-24).

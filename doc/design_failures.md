@@ -77,3 +77,15 @@ and now counts a TRIP as early if it comes before the swing has first reached 40
 With the change the top bench at slow gave no error and READY at 199.4 ns, as before (signoff sim top at
 slow, 2026-12-24), and the startup bench at slow without mismatch reached 40% of the peak at 85.5 ns with
 no TRIP before it (signoff sim startup at slow, samples 0, 2026-12-24).
+
+## Comparator offset larger than the trip margin
+
+With mismatch at slow, code 7 and VTUNE 0.1 V, 4 of 30 samples set TRIP before the swing had reached
+40% of its settled peak, one of them on the very first decision with no swing at all (signoff run in
+CI on a clean clone, 2026-12-24, row trip_not_early). With no swing, hold sat 7.5 mV below the
+reference, while the StrongARM alone had 5.0 mV sigma of input offset, most of it from its
+minimum-size latch (dev comparator deck at slow, 30 seeds). The comparator now has a resistor-loaded
+PMOS preamplifier with a gain near 4 and a larger StrongARM (1.7 mV sigma in the same deck), and the
+replica tap is 2 kOhm instead of 1 kOhm, which moves the trip level from about 46% to 64% of the
+smallest settled swing. The startup bench at slow then gave no early TRIP and a held TRIP in all 30
+samples (signoff sim startup at slow, 30 samples, 2026-12-24).
