@@ -8,8 +8,8 @@ raises READY once the swing has settled.
 
 The pair is two sg13_lv NMOS devices on a cascoded tail. Each gate is driven from the opposite drain
 through a cap_cmim divider and biased from VBIAS through rppd resistors. The pair's inversion level was
-picked from gm/ID tables of sg13_lv and checked with an ISF phase-noise estimate (doc/inversion_level.md,
-doc/pnoise.md).
+picked from gm/ID tables of sg13_lv and checked with an ISF phase-noise estimate (the notes "Inversion level of the pair" and
+"Phase-noise estimate from the ISF" in doc/).
 
 ```
           VDD (centre tap)
@@ -39,7 +39,42 @@ doc/pnoise.md).
 
 ## Results
 
-RESULTS_TABLE
+These figures come from one run of `.ci/run` on a clean clone of commit 7ae2cf6 on 2026-12-25
+(`make test`, `signoff run signoff/lirano.toml`, verdict SIGNOFF OPEN; CI wall time 862 s on 8 cores).
+Every figure was taken on the schematic netlists with estimated wire loads; no block is drawn or extracted
+yet. Rows with 30 samples give the range over the fixed-seed mismatch samples.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| band_low, lowest frequency (GHz) | at most 2.400 | 2.2384 | 2.1637 | 2.3219 | met, schematic |
+| band_high, highest frequency (GHz) | at least 2.4835 | 2.6545 | 2.5619 | 2.7585 | met, schematic |
+| band_no_gap, smallest code overlap (%) | at least 0 | 6.51 | 5.94 | 7.15 | met, schematic |
+| code_step, largest code spacing (%) | at most 2.0 | 1.40 | 1.47 | 1.28 | met, schematic |
+| fine_tune, smallest tune span (%) | at least 2.5 | 7.49 | 6.84 | 8.15 | met, schematic |
+| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -110.17 | -112.57 | -112.10 | met, schematic |
+| phase_noise_stretch (dBc/Hz) | at most -115, tt only | -110.17 | | | missed (stretch goal, listed in signoff/pending) |
+| function_tt, missed checks | 0, tt only | 0 | | | met, schematic |
+| function, missed checks | 0 | 0 | 0 | 0 | met, schematic |
+| power, running (mW) | at most 9.0, tt only | 3.98 | | | met, schematic |
+| wake_time, EN to READY (ns) | at most 250 | 174.3 | 199.4 | 174.2 | met, schematic |
+| wake_amplitude, at READY (%) | at least 90 | 100.5 | 100.4 | 100.5 | met, schematic |
+| startup_mismatch, swing at 150 ns (mV) | at least 400, 30 samples at slow | | 442.2 to 493.5 | | met, schematic |
+| sleep_current (uA) | at most 2.0 | 0.0234 | 0.0001 | 1.120 | met, schematic |
+| buffer_stability, phase margin (deg) | at least 60 | 71.0 | 71.8 | 78.2 | met |
+| model_agreement (%) | at most 0.5 | | | | not measured: no model yet (pending) |
+| logic_bench, failures | 0 | | | | not measured: no logic bench yet (pending) |
+| logic_reset, unknown outputs | 0 | | | | not measured: no reset test yet (pending) |
+| flow_routed, violations | 0 | | | | not measured: no flow yet (pending) |
+| flow_slack_slow (ns) | at least 0 | | | | not measured: no flow yet (pending) |
+| flow_slack_fast (ns) | at least 0 | | | | not measured: no flow yet (pending) |
+| stress_top, project row (V) | at most 1.6 | 1.356 | 1.227 | 1.484 | met, schematic |
+| stress_tune, project row (V) | at most 1.6 | 1.401 | 1.264 | 1.534 | met, schematic |
+| trip_weakest, project row | TRIP in every sample, 30 at slow | | 1 in all | | met, schematic |
+| trip_not_early, project row | no early TRIP, 30 at slow | | 0 in all | | met, schematic |
+
+The planted fault (tests/faults/tail_sleep_switch.patch) was caught by row sleep_current in the same run.
+The row core_oscillates of the drawn core has no configuration yet; it stands in signoff/pending with the
+layout.
 
 ## Use
 

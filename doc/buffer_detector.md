@@ -11,7 +11,7 @@ therefore low while READY is low and follows the tank in phase once READY is hig
 the supply while WAKE is low. The WAKE and READY inverters stay on the real rail, and a small pull-down
 driven from READY's inverter holds OUT low in sleep, when the NAND has lost its rail.
 
-We do not use a self-biased CMOS inverter as the first stage, because its trip point at 1.08 V, ss,
+A self-biased CMOS inverter is not used as the first stage, because its trip point at 1.08 V, ss,
 -40 C is in weak inversion (1.8 uA/um). There its gain into the next stage falls below 1 at 2.15 GHz.
 The preamplifier and the self-biased inverter share one header, and the logic stages use the other. With
 every CMOS stage on one rail, the crowbar current of the driver closed a positive loop through the header

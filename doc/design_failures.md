@@ -8,9 +8,9 @@ showed it. Runs named "dev" were single ngspice decks outside the sign-off; thei
 At slow (ss, 1.08 V, -40 C) the pair needs about 0.55 V of gate-source voltage, so with its gates at
 0.8 V the tail node sat near 0.30 V. The cascoded mirror needs about that much, so both of its devices
 were in triode and the tail gave 1.26 mA instead of 1.8 mA. Code 7 did not start within 110 ns (dev
-tune deck at slow). We raised VBIAS to 1.0 V, which puts the tail node near 0.47 V at slow. The drain
+tune deck at slow). VBIAS is now 1.0 V, which puts the tail node near 0.47 V at slow. The drain
 still swings about VDD, so the pair stays saturated (gate at most 1.0 + n A, drain at least 0.88 V).
-The varactor's C-V step also moves to the middle of the tune range. We also widened the cascodes to run
+The varactor's C-V step also moves to the middle of the tune range. The cascodes were also widened to run
 near threshold and set the cascode gate 0.3 V above the mirror gate.
 
 ## A single seed kick decays before the tail is up

@@ -1,8 +1,8 @@
 # Phase-noise estimate from the ISF
 
-ngspice has no periodic noise analysis, so Lirano's phase noise at 1 MHz offset is an estimate. We
-take the oscillator's impulse sensitivity function (ISF) from charge kicks in transient, take the
-noise of each device from `.noise` at bias points across the cycle, and add the two up as in the
+ngspice has no periodic noise analysis, so Lirano's phase noise at 1 MHz offset is an estimate. The
+bench takes the oscillator's impulse sensitivity function (ISF) from charge kicks in transient, takes the
+noise of each device from `.noise` at bias points across the cycle, and adds the two up as in the
 linear time-variant model of Hajimiri and Lee. The method follows the master's dissertation "Phase
 noise analysis of MOS oscillators based on the inversion level of the transistors" (P. C. de Lacerda,
 Federal University of Parana, 2016), sections 2.3.1 (ISF), 2.3.2 (noise modulating function) and
@@ -56,7 +56,7 @@ Both codes run the same steps. Never more than two ngspice processes run at once
 
 ## ISF
 
-For a kick of charge dq at phase x that moves the phase by dphi, we keep h(x) = dphi/dq in rad/C,
+For a kick of charge dq at phase x that moves the phase by dphi, the tool keeps h(x) = dphi/dq in rad/C,
 because that is what the noise sum needs. The normalised ISF is Gamma(x) = q_max h(x). Every net's
 Gamma is normalised to the same q_max, that of one tank side, q_max = C A, with C = 1/(w0^2 L) for the
 1.0 nH half of lirano_ind and A half the differential peak amplitude. A positive h means that added
@@ -66,7 +66,7 @@ that.
 
 A kick's slow tail (the amplitude recovering and the gate bias settling through its rppd) outlasts
 the kick spacing. The tail only moves the mean of h, and at 1 MHz offset a noise current looks
-static, so we replace the mean of the kicked h by 2 pi df/dI from the static injection of step 3. On
+static, so the tool replaces the mean of the kicked h by 2 pi df/dI from the static injection of step 3. On
 a test circuit, kicks 40 periods apart gave the same totals as kicks 20 periods apart within 0.05 dB.
 The bench prints, on stderr, how far the phase still drifts within each reading window. The
 linearity is checked once per corner on TANKP of code 0 with kicks twice as large, and the bench
@@ -83,10 +83,10 @@ prints the largest change of h as `isf_linearity_pct`.
 
 Each MOS is placed alone with its w, l, ng and junction areas from the netlist. A 0 V source in its
 drain feeds a current-controlled voltage source of 1 Ohm, whose `.noise` output is the drain current
-noise. We read it at 1, 10, 100 MHz and 1 GHz and fit S(f) = S_white + K_f/f with relative weights,
+noise. The tool reads it at 1, 10, 100 MHz and 1 GHz and fits S(f) = S_white + K_f/f with relative weights,
 so S_flicker(f_m) = K_f/f_m. A device between nets a and b sees h_ab = h_a - h_b, with h = 0 on VDD and
-ground. The kit's rppd makes thermal noise in `.noise` (a 10 kOhm rppd read 4kT/R within 1% at tt), so we
-use its own figure. Every run checks one rppd of lirano_core against 4kT/R and fails outside a factor
+ground. The kit's rppd makes thermal noise in `.noise` (a 10 kOhm rppd read 4kT/R within 1% at tt), so the tool
+uses its own figure. Every run checks one rppd of lirano_core against 4kT/R and fails outside a factor
 of 2, because the bias-network probe below depends on it. A kicked resistor that reads below half of
 4kT/R is given 4kT/R, and the bench says so. The noise current of lirano_ind is measured at f0 with both tank nodes held, so the series
 1.28 Ohm appears as its Norton current 4kT R/(w0 L)^2 (368 Ohm differential at Q 12).
@@ -104,7 +104,7 @@ effective ISF. With a constant S this is Hajimiri and Lee's L = Gamma_rms^2 S / 
 the 1/f^2 part and c0^2 S / (8 q_max^2 w_m^2) (with c0 = 2 mean(Gamma)) for the flicker part. The
 dissertation's equations (2.38) and (2.40) divide by 4 w_m^2 instead of 2 w_m^2, and its equation
 (2.41) writes the flicker part with the mean of Gamma over 8 w_m^2, which is 6 dB below its own
-equation (2.39). We keep Hajimiri and Lee's factors, because a direct derivation gives them. Phase
+equation (2.39). The tool keeps Hajimiri and Lee's factors, because a direct derivation gives them. Phase
 noise from a white current i into a node with h(x) has d(phi)/dt = h i, whose low-frequency density is
 mean(h^2) S, so S_phi = mean(h^2) S / w_m^2 and L = S_phi / 2. The tests check the sum against
 Hajimiri and Lee's formula and an ideal tank against kT / (R C^2 A^2 w_m^2).

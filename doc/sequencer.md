@@ -53,7 +53,7 @@ CLKD is the gated clock ANDed with WAKE and with the synchroniser's output, so t
 first decision on the falling edge after edge 2, at least 37.5 ns after EN. Earlier decisions could not be
 registered, since the TRIP register is still in reset, and the first of them came before the detector's
 hold and replica nodes had settled: at slow the comparator tripped on noise 11.5 ns after EN (see
-design_failures.md, "Detector decides before it has settled").
+Design failures and their fixes, "Detector decides before it has settled").
 
 ## Views
 
