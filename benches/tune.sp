@@ -6,7 +6,7 @@
 * Pins
 * The macro is awake from the start, as it is long after READY: the operating
 * point then holds the settled tail-filter charge, which a short SETTLE pulse
-* would not reach through the 10 us filter. A 0.2 pF-sized kick starts the
+* would not reach through the 10 us filter. A 0.2 pC kick starts the
 * tank near its final swing, so the frequency is read 20 to 45 ns in.
 vtunesrc vtsrc 0 {vtune}
 rtunesrc vtsrc vtune 1k

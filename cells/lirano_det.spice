@@ -20,7 +20,7 @@ XRBP vdet gatep VSS rppd w=0.5u l=95u b=0            ; 50 kohm, corner far below
 XRBN vdet gaten VSS rppd w=0.5u l=95u b=0
 XFP VDD gatep hold VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4 um2 for about 2 mV sigma
 XFN VDD gaten hold VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRH hold VSS VSS rppd w=0.5u l=95u b=0               ; 50 kohm bleed, 5 ns with the hold cap
+XRH hold VSS VSS rppd w=0.5u l=95u b=0               ; 50 kohm bleed, 5 ns with the hold cap alone, about twice that with the preamplifier's gate
 XCH hold VSS cap_cmim w=8u l=8u                      ; 0.1 pF hold cap
 
 * Replica, same devices and bleed, no swing
@@ -64,9 +64,9 @@ XE2N e1 clkdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * Preamplifier ahead of the StrongARM, on while WAKE is high
 * Without it the StrongARM alone had about 5 mV sigma of offset at slow, most of it from its
 * minimum-size latch, against a trip margin of 7.5 mV. A PMOS pair (low input common mode)
-* with resistor loads gives a gain near 4 at slow, and isolates hold and ref from the kickback.
-XPH vph wakeb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; header, 40 mV drop at fast
-XPB pb pb vph VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; bias diode, 13 uA at slow
+* with resistor loads gives a gain near 2.9 at every corner, and isolates hold and ref from the kickback.
+XPH vph wakeb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; header, about 20 mV drop at every corner
+XPB pb pb vph VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; bias diode, about 14 uA at slow
 XRB pb VSS VSS rppd w=0.5u l=45u b=0                                                         ; 24 kohm sets the bias current
 XPT ptail pb vph VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; tail, mirrors the diode
 XP1 ar hold ptail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u       ; 8 um2 for 0.8 mV sigma a device
@@ -76,8 +76,8 @@ XRL2 ah VSS VSS rppd w=0.5u l=57u b=0
 * ah rises and ar falls when hold rises above ref.
 
 * StrongARM, PMOS input for the low common mode, evaluates while evalb is low
-* Input pair and latch larger than minimum: their offset, divided by the preamplifier's gain,
-* stays near 1 mV.
+* Input pair and latch larger than minimum: their offset (3.6 mV sigma at slow), divided by the
+* preamplifier's gain, is about 1.2 mV.
 XT1 tail evalb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM1 x1 ah tail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XM2 x2 ar tail VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u

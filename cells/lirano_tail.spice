@@ -18,7 +18,7 @@ XMREF y gm VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10
 
 * Gate filter, bypassed while SETTLE is high
 * The corner sits near 16 kHz (2 Mohm, 5 pF), so the mirror's and the resistor's own noise are
-* 30 dB down at 1 MHz, where they would otherwise reach the tank through the pushing.
+* about 36 dB down at 1 MHz, where they would otherwise reach the tank through the pushing.
 XRF1 gm gf VSS rppd w=0.5u l=1923u b=0           ; 1 Mohm
 XRF2 gf gtail VSS rppd w=0.5u l=1923u b=0        ; 1 Mohm
 XCF gtail VSS cap_cmim w=57.7u l=57.7u            ; 5 pF, since the resistor noise left at 1 MHz falls as 1/C^2

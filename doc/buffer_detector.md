@@ -91,7 +91,8 @@ is nearly square-law at small swings, which keeps it quiet until the swing is we
 The replica gates are coupled to both tank sides through half-size caps. They see the common-mode step
 of the tank at wake exactly as the detector gates do, and none of the differential swing.
 
-A PMOS-pair preamplifier with 30 kOhm loads (gain near 4 at slow) drives a PMOS-input StrongARM,
+A PMOS-pair preamplifier with 30 kOhm loads (gain near 2.9 at tt, slow and fast: dev operating point
+with 1 mV between hold and reference) drives a PMOS-input StrongARM,
 which compares while its clock input is low, so it decides on the falling edge of CLKD, and an SR latch
 of NOR gates holds the result. The preamplifier is there for offset: the StrongARM alone, with a
 minimum-size latch, had 5.0 mV sigma of input offset at slow, against a margin of 7.5 mV between

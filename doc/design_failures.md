@@ -85,7 +85,16 @@ With mismatch at slow, code 7 and VTUNE 0.1 V, 4 of 30 samples set TRIP before t
 CI on a clean clone, 2026-12-24, row trip_not_early). With no swing, hold sat 7.5 mV below the
 reference, while the StrongARM alone had 5.0 mV sigma of input offset, most of it from its
 minimum-size latch (dev comparator deck at slow, 30 seeds). The comparator now has a resistor-loaded
-PMOS preamplifier with a gain near 4 and a larger StrongARM (1.7 mV sigma in the same deck), and the
+PMOS preamplifier with a gain near 2.9 and a larger StrongARM (1.7 mV sigma in the same deck), and the
 replica tap is 2 kOhm instead of 1 kOhm, which moves the trip level from about 46% to 64% of the
 smallest settled swing. The startup bench at slow then gave no early TRIP and a held TRIP in all 30
 samples (signoff sim startup at slow, 30 samples, 2026-12-24).
+
+## Tune bench read the frequency before the tail had settled
+
+With the tail filter at 2 MOhm and 5 pF (about 10 us), the tune bench's 40 ns SETTLE pulse no longer
+charged the filter to its settled value, so the bench read each code's frequency at a tail current that
+the macro only has during wake. The bench now runs awake from the start, with SETTLE low and READY high
+as long after READY: the operating point holds the settled filter charge, a 0.2 pC kick starts the tank
+near its final swing, and the frequency is read from 20 to 45 ns. No figure of the old bench with the new
+filter was kept.
