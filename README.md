@@ -39,8 +39,9 @@ picked from gm/ID tables of sg13_lv and checked with an ISF phase-noise estimate
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit 7ae2cf6 on 2026-12-25
-(`make test`, `signoff run signoff/lirano.toml`, verdict SIGNOFF OPEN; CI wall time 862 s on 8 cores).
+These figures come from one run of `.ci/run` on a clean clone of commit 89824ea on 2026-12-25
+(`make test`, `signoff run signoff/lirano.toml`, verdict SIGNOFF OPEN; CI wall time 886 s on 8 cores).
+The run before it, on commit 7ae2cf6 (the same circuits with older comments), gave the same figures.
 Every figure was taken on the schematic netlists with estimated wire loads; no block is drawn or extracted
 yet. Rows with 30 samples give the range over the fixed-seed mismatch samples.
 

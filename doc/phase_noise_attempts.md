@@ -25,6 +25,6 @@ Ideas not tried yet, for the stretch goal: a lower varactor slope at mid tune (t
 biased apart, so their C-V steps do not coincide), larger bank steps with a smaller varactor, or more
 tail current where the drain stress allows it (fast corner, code 0 binds).
 
-In the CI run that the README names (clean clone of commit 7ae2cf6, 2026-12-25), with the centring cap
+In the CI runs on clean clones of commits 7ae2cf6 and 89824ea (2026-12-25), with the centring cap
 of 2.38 pF, the estimate was -110.17 dBc/Hz at tt, -112.57 at slow and -112.10 at fast, so the binding
 row is met at every corner on the schematic and the stretch goal stays open.
