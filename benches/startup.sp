@@ -23,7 +23,7 @@ rready readysrc ready 100
 vclkd clkdsrc 0 pulse(0 {vdd} 27.1n 100p 100p 12.4n 25n)
 rclkd clkdsrc clkd 100
 
-xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 lirano_core
+xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 settle lirano_core
 xind tankp tankn vdd lirano_ind
 xtail vdd 0 ibias wake settle tail lirano_tail
 xbufp vdd 0 tankp wake ready outp lirano_buf

@@ -28,7 +28,7 @@ rclkd clkdsrc clkd 100
 * Start kick: 2 mA for 0.1 ns, about 0.2 V across the tank
 ikick tankp tankn pwl(0 0 1n 0 1.05n 2m 1.15n 2m 1.2n 0)
 
-xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 lirano_core
+xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 settle lirano_core
 xind tankp tankn vdd lirano_ind
 xtail vdd 0 ibias wake settle tail lirano_tail
 xbufp vdd 0 tankp wake ready outp lirano_buf

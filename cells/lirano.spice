@@ -2,7 +2,7 @@
 
 .subckt lirano VDD VSS EN REFCLK B2 B1 B0 VTUNE VBIAS IBIAS OUTP OUTN READY
 xseq VDD VSS EN REFCLK trip wake settle READY clkd lirano_seq
-xcore VDD VSS tankp tankn tail VBIAS VTUNE B2 B1 B0 lirano_core
+xcore VDD VSS tankp tankn tail VBIAS VTUNE B2 B1 B0 settle lirano_core
 xind tankp tankn VDD lirano_ind
 xtail VDD VSS IBIAS wake settle tail lirano_tail
 xbufp VDD VSS tankp wake READY OUTP lirano_buf

@@ -11,7 +11,7 @@ XRA na BIAS VSS rppd w=0.5u l=38u b=0            ; 20 kohm, well above the 4 koh
 XRB nb BIAS VSS rppd w=0.5u l=38u b=0
 .ends lirano_core_unit
 
-.subckt lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0
+.subckt lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0 SETTLE
 
 * Cross-coupled pair
 XM1 TANKP gp TAIL VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=353u pd=332u   ; 1 mA at gm/ID near 18
@@ -33,6 +33,14 @@ XVN VTUNE vgn VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd
 * 1.2 Mohm with 6 pF at the gate puts VBIAS and its own noise well below 1 MHz
 XRVP VBIAS vgp VSS rppd w=0.5u l=2310u b=0
 XRVN VBIAS vgn VSS rppd w=0.5u l=2310u b=0
+
+* Varactor gate bypass, on while SETTLE is high
+* The growing swing pulls the varactor gates off VBIAS, and through 1.2 Mohm they would take
+* microseconds to return, so we hold them at VBIAS until READY.
+XSIP settleb SETTLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSIN settleb SETTLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBVP VBIAS settleb vgp VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBVN VBIAS settleb vgn VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Bank bias drivers, supplied from VBIAS so the off level needs no extra rail
 XBI0P bias0 B0 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,5 +1,5 @@
 * Three small subcircuits for the netlist reader tests
-.SUBCKT lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0
+.SUBCKT lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0 SETTLE
 XM1 TANKP gp TAIL VSS sg13_lv_nmos w=20u l=0.13u
 + ng=10 as=4p ad=4p ps=24u pd=24u   ; pair device
 xm2 tankn gn tail vss sg13_lv_nmos w = 20u l=0.13u ng=10 as=4p ad=4p ps=24u pd=24u

@@ -1,6 +1,6 @@
 """Testbench decks around lirano_core, lirano_ind and lirano_tail."""
 
-CORE_PORTS = ["vdd", "0", "tankp", "tankn", "tail", "vbias", "vtune", "b2", "b1", "b0"]
+CORE_PORTS = ["vdd", "0", "tankp", "tankn", "tail", "vbias", "vtune", "b2", "b1", "b0", "settle"]
 IND_PORTS = ["tankp", "tankn", "vdd"]
 TAIL_PORTS = ["vdd", "0", "ibias", "wake", "settle", "tail"]
 
@@ -22,7 +22,7 @@ def head(title, header, netlist):
 def cells_and_bias(code, vtune, vbias, settle_pwl=True, vbias_ac=False):
     bits = [(code >> 2) & 1, (code >> 1) & 1, code & 1]
     lines = [
-        "xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 lirano_core",
+        "xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 settle lirano_core",
         "xind tankp tankn vdd lirano_ind",
         "xtail vdd 0 ibias wake settle tail lirano_tail",
         "",
