@@ -30,6 +30,7 @@ save v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(vtu
 save v(b2) v(xdut.xcore.xu0.na) v(xdut.xcore.xu0.nb) v(xdut.xcore.xu2a.na) v(xdut.xcore.xu2a.nb)
 save v(xdut.xtail.z) v(xdut.xtail.gc) v(xdut.xtail.gtail)
 save @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids]
+.include benches/stress/top_save.inc
 tran 5p 460n 0 5p
 
 let vd = v(xdut.tankp) - v(xdut.tankn)
@@ -106,24 +107,8 @@ foreach c c_ready_pre c_out_pre c_trip_pre c_ready_held c_ready_post c_out_post 
 end
 
 * Device stress over the whole run
-let stress = 0
-let s1 = vecmax(v(xdut.tankp))
-let s2 = vecmax(v(xdut.tankn))
-let s3 = vecmax(abs(v(xdut.tankp) - v(xdut.xcore.gp)))
-let s4 = vecmax(abs(v(xdut.tankn) - v(xdut.xcore.gn)))
-let s5 = vecmax(abs(v(xdut.tankp) - v(xdut.tail)))
-let s6 = vecmax(abs(v(xdut.tankn) - v(xdut.tail)))
-let s7 = vecmax(abs(v(xdut.xcore.vgp) - v(vtune)))
-let s8 = vecmax(abs(v(xdut.xcore.vgn) - v(vtune)))
-let s9 = vecmax(v(xdut.xcore.vgp))
-let s10 = vecmax(abs(v(xdut.xcore.xu0.na) - v(xdut.xcore.xu0.nb)))
-let s11 = vecmax(abs(v(xdut.xcore.xu2a.na) - v(b2)))
-let s12 = vecmax(abs(v(xdut.xcore.xu2a.nb) - v(b2)))
-let s13 = vecmax(v(xdut.xcore.xu0.na))
-let s14 = vecmax(abs(v(xdut.tail) - v(xdut.xtail.gc)))
-foreach s s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14
-  let stress = stress + ($s - stress) * ($s gt stress)
-end
+.include benches/stress/top_measure.inc
+let stress = stress_run
 
 echo "t_ready_ns = $&t_ready_ns"
 echo "amp_ready_pct = $&amp_ready_pct"

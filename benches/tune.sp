@@ -1,4 +1,4 @@
-* Lirano tune: bank codes 0 to 7 at VTUNE 0.1, 0.6 and 1.1 V, schematic
+* Lirano tune: bank codes 0 to 7 at VTUNE 0.1, 0.6 and 1.1 V, and the slope at mid tune for codes 0 and 7, schematic
 
 .include benches/bias.spice
 .param code=0 vtune=0.6
@@ -7,7 +7,7 @@
 * The macro is awake from the start, as it is long after READY: the operating
 * point then holds the settled tail-filter charge, which a short SETTLE pulse
 * would not reach through the 10 us filter. A 0.2 pC kick starts the
-* tank near its final swing, so the frequency is read 20 to 45 ns in.
+* tank near its final swing, so the frequency is read over 24 periods from 9 ns on.
 vtunesrc vtsrc 0 {vtune}
 rtunesrc vtsrc vtune 1k
 vb2 b2src 0 {vdd*floor(code/4)}
@@ -40,38 +40,40 @@ coutn outn 0 50f
 .control
 set num_threads=1
 let freq = vector(24)*0
+let slope_freq = vector(4)*0
 let stress = 0
 let idx = 0
+let slope_idx = 0
 foreach c 0 1 2 3 4 5 6 7
-  foreach vt 0.1 0.6 1.1
-    alterparam code = $c
-    alterparam vtune = $vt
-    reset
-    save v(tankp) v(tankn) v(tail) v(vtune) v(xcore.gp) v(xcore.gn) v(xcore.vgp) v(xcore.vgn) v(xcore.xu0.na) v(xcore.xu0.nb) v(xcore.xu2a.na) v(xcore.xu2a.nb) v(b0) v(b2)
-    tran 5p 45n 20n 5p
-    let vd = v(tankp) - v(tankn)
-    meas tran tfirst when vd=0 rise=2
-    meas tran tlast when vd=0 rise=52
-    let freq[idx] = 50/(tlast - tfirst)
-    let s1 = vecmax(v(tankp))
-    let s2 = vecmax(v(tankn))
-    let s3 = vecmax(abs(v(tankp) - v(xcore.gp)))
-    let s4 = vecmax(abs(v(tankp) - v(tail)))
-    let s5 = vecmax(abs(v(xcore.vgp) - v(vtune)))
-    let s6 = vecmax(abs(v(xcore.xu0.na) - v(b0)))
-    let s7 = vecmax(abs(v(xcore.xu0.na) - v(xcore.xu0.nb)))
-    let s8 = vecmax(abs(v(xcore.xu2a.na) - v(b2)))
-    let s9 = vecmax(v(xcore.vgp))
-    let s10 = vecmax(abs(v(tankn) - v(xcore.gn)))
-    let s11 = vecmax(abs(v(xcore.vgn) - v(vtune)))
-    let s12 = vecmax(abs(v(xcore.xu2a.nb) - v(b2)))
-    foreach s s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12
-      let stress = stress + ($s - stress) * ($s gt stress)
+  foreach vt 0.1 0.55 0.6 0.65 1.1
+    let slope_point = ($vt = 0.55) or ($vt = 0.65)
+    let slope_code = ($c = 0) or ($c = 7)
+    let wanted = slope_code or not slope_point
+    if wanted
+      alterparam code = $c
+      alterparam vtune = $vt
+      reset
+      save v(tankp) v(tankn)
+.include benches/stress/tune_save.inc
+      * A 2 ps step reads the frequency within 0.03% of its converged value (step study in doc/).
+      tran 2p 22n 9n 2p
+      let vd = v(tankp) - v(tankn)
+      meas tran tfirst when vd=0 rise=2
+      meas tran tlast when vd=0 rise=26
+      let fnow = 24/(tlast - tfirst)
+      if slope_point
+        let slope_freq[slope_idx] = fnow
+        let slope_idx = slope_idx + 1
+      else
+        let freq[idx] = fnow
+        let idx = idx + 1
+      end
+.include benches/stress/tune_measure.inc
+      let stress = stress + (stress_run - stress) * (stress_run gt stress)
+      let fnow = fnow/1e9
+      echo "run code $c vtune $vt f_ghz $&fnow"
+      destroy all
     end
-    let fnow = freq[idx]/1e9
-    echo "run code $c vtune $vt f_ghz $&fnow"
-    let idx = idx + 1
-    destroy all
   end
 end
 
@@ -98,7 +100,11 @@ echo "f_max_ghz = $&fmax"
 echo "overlap_min_pct = $&overlap"
 echo "step_max_pct = $&step"
 echo "range_min_pct = $&span"
+let k_code0 = (slope_freq[1] - slope_freq[0])/0.1/1e6
+let k_code7 = (slope_freq[3] - slope_freq[2])/0.1/1e6
 echo "v_stress_max_v = $&stress"
+echo "k_mid_code0_mhz_per_v = $&k_code0"
+echo "k_mid_code7_mhz_per_v = $&k_code7"
 echo "source = schematic"
 .endc
 .end

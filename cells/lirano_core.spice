@@ -14,7 +14,7 @@ XRB nb BIAS VSS rppd w=0.5u l=38u b=0
 .subckt lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0 SETTLE
 
 * Cross-coupled pair
-XM1 TANKP gp TAIL VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=353u pd=332u   ; 1 mA at gm/ID near 18
+XM1 TANKP gp TAIL VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=353u pd=332u   ; 0.8 mA each at 2.5 uA/um, gm/ID near 20 (tt)
 XM2 TANKN gn TAIL VSS sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
 
 * Gate dividers, n = C1 / (C1 + C2 + Cgs) near 0.74

@@ -44,6 +44,33 @@ def test_flattened_devices_and_nets():
     assert names["xcore.xrgn"].nets == ["vbias", "xcore.gn", "0"]
 
 
+def test_fingers_merged_into_one_device():
+    fingers = [netlist.Device(f"xcore.x{i}", "sg13_lv_nmos", ["tankp", "xcore.gp", "tail", "0"],
+                              {"w": "10u", "l": "0.13u", "as": "2p", "ad": "1.9p", "ps": "11u", "pd": "10u"},
+                              "lirano_core") for i in range(3)]
+    other = netlist.Device("xcore.x9", "sg13_lv_nmos", ["tankn", "xcore.gn", "tail", "0"],
+                           {"w": "10u", "l": "0.13u"}, "lirano_core")
+    longer = netlist.Device("xcore.x8", "sg13_lv_nmos", ["tankp", "xcore.gp", "tail", "0"],
+                            {"w": "10u", "l": "0.5u"}, "lirano_core")
+    merged = netlist.merge_parallel(fingers + [other, longer])
+    assert [device.name for device in merged] == ["xcore.x0", "xcore.x9", "xcore.x8"]
+    assert spice.si_value(merged[0].params["w"]) == pytest.approx(30e-6)
+    assert spice.si_value(merged[0].params["as"]) == pytest.approx(6e-12)
+    assert spice.si_value(merged[0].params["l"]) == pytest.approx(0.13e-6)
+    assert merged[1].params["w"] == "10u" and merged[2].params["l"] == "0.5u"
+    assert fingers[0].params["w"] == "10u"
+
+
+def test_netlist_source_read_from_the_cell_header(tmp_path):
+    assert netlist.source_of(CELLS, "lirano_core") == "schematic"
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* lirano_core, extracted from build/gds/lirano_core.gds\n"
+                         ".subckt lirano_core a b\nX0 a b a b sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert netlist.source_of(str(extracted), "lirano_core") == "extracted"
+    with pytest.raises(IsfError, match="lirano_tail"):
+        netlist.source_of(str(extracted), "lirano_tail")
+
+
 def test_si_values():
     assert spice.si_value("1n") == pytest.approx(1e-9)
     assert spice.si_value("2meg") == pytest.approx(2e6)

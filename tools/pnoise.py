@@ -18,7 +18,7 @@ def main():
     for estimate in estimates:
         for note in sorted(set(estimate.notes)):
             print(f"pnoise: note: code {estimate.code}: {note}", file=sys.stderr)
-        drifts = ", ".join(f"{net} {value * 100:.1f}%" for net, value in estimate.settle.items())
+        drifts = ", ".join(f"{net} {value * 100:.1f}%" for net, value in estimate.isf.settle.items())
         print(f"pnoise: code {estimate.code}: phase drift in the reading windows against the "
               f"largest kick step: {drifts}", file=sys.stderr)
     print("\n".join(lines))

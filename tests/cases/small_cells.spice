@@ -21,3 +21,10 @@ R2 b VDD 1.28
 xout x tg VSS VSS sg13_lv_nmos w=40u l=0.5u ng=20 as=8p ad=8p ps=44u pd=44u
 xcas TAIL cg x VSS sg13_lv_nmos w=40u l=0.13u ng=20 as=8p ad=8p ps=44u pd=44u
 .ends
+.subckt lirano_buf VDD VSS IN WAKE READY OUT
+xload IN WAKE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends
+.subckt lirano_det VDD VSS INP INN CLKD WAKE TRIP
+xloadp INP WAKE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadn INN WAKE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends

@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass, field
 
-from . import IsfError
+from . import IsfError, spice
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
@@ -121,3 +121,51 @@ def internal_nets(devices):
     for device in devices:
         nets.update(device.nets)
     return nets
+
+
+ADDITIVE = ("w", "ng", "as", "ad", "ps", "pd")
+
+
+def merge_parallel(devices):
+    """One MOS for each set of fingers that share their nets, model and length.
+
+    An extracted netlist has a device per finger. Their noise adds exactly as that of one device of the
+    summed width, so the estimate probes each group once.
+    """
+    groups = {}
+    merged = []
+    for device in devices:
+        if device.model not in MOS_MODELS:
+            merged.append(device)
+            continue
+        fixed = tuple(sorted((key, value) for key, value in device.params.items() if key not in ADDITIVE))
+        key = (device.model, device.cell, tuple(device.nets), fixed)
+        if key not in groups:
+            groups[key] = Device(device.name, device.model, list(device.nets), dict(device.params), device.cell)
+            merged.append(groups[key])
+            continue
+        target = groups[key]
+        for name in ADDITIVE:
+            if name in device.params or name in target.params:
+                total = (spice.si_value(target.params.get(name, "1" if name == "ng" else "0"))
+                         + spice.si_value(device.params.get(name, "1" if name == "ng" else "0")))
+                target.params[name] = f"{total:.6g}"
+    return merged
+
+
+def source_of(path, cell):
+    """Whether a cell in signoff's netlist is its schematic or its extracted layout."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().lower().splitlines()
+    except OSError as error:
+        raise IsfError(f"cannot read netlist {path}: {error.strerror}") from error
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0] == ".subckt" and words[1] == cell:
+            comments = [text for text in lines[max(0, index - 3):index] if text.startswith("*")]
+            note = " ".join(comments)
+            if "extract" in note or "layout" in note or "pex" in note:
+                return "extracted"
+            return "schematic"
+    raise IsfError(f"subcircuit {cell} not found in {path}")

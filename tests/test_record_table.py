@@ -1,0 +1,49 @@
+"""The records table: known rows, lines that are not results, and a garbled or missing log."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import record_table  # noqa: E402
+
+
+def test_rows_in_printed_order(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("tune ss_1v32_m40c: f_min_ghz=2.2, f_max_ghz=2.6\n"
+                   "row band_low, met on the schematic: 2.2 GHz\n"
+                   "tune ff_1v08_85c: f_min_ghz=2.3, f_max_ghz=2.7\n")
+    rows = record_table.read(str(log))
+    assert [(bench, where) for bench, where, _ in rows] == [("tune", "ss_1v32_m40c"), ("tune", "ff_1v08_85c")]
+    text = record_table.table(rows, ["f_max_ghz", "f_min_ghz"])
+    assert text.splitlines()[2] == "| tune | ss_1v32_m40c | 2.6 | 2.2 |"
+    assert text.splitlines()[3] == "| tune | ff_1v08_85c | 2.7 | 2.3 |"
+
+
+def test_figure_missing_from_a_row_left_blank(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("top slow: t_ready_ns=199.4\nsleep slow: i_ua=0.0001\n")
+    text = record_table.table(record_table.read(str(log)), ["t_ready_ns", "i_ua"])
+    assert "| top | slow | 199.4 |  |" in text and "| sleep | slow |  | 0.0001 |" in text
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("top slow: t_ready_ns=199.4, errors\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        record_table.read(str(log))
+
+
+def test_log_without_results_fails(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("Not a sign-off.\n")
+    with pytest.raises(ValueError, match="no bench results"):
+        record_table.read(str(log))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        record_table.read(str(tmp_path / "none.log"))

@@ -1,0 +1,91 @@
+"""Transient runs of the oscillator: reference, bias steps, static injection and charge kicks."""
+
+import concurrent.futures
+import os
+from dataclasses import dataclass
+
+from . import harness, spice
+
+VTUNE = 0.6
+VBIAS = 1.0
+STEP_V = 0.02
+SETTLE_S = 100e-9
+KICK_PERIODS = 16           # periods between kicks
+PHASES = 16
+DC_CURRENT = 2e-6           # static injection that gives each net's mean ISF
+MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods
+PLAN_FREQUENCY_HZ = 2.44e9
+LOWEST_FREQUENCY_HZ = 2.1e9  # sizes the kick runs
+WORKERS = 2
+
+BIAS_STEPS = (("vtune_up", VTUNE + STEP_V, VBIAS), ("vtune_down", VTUNE - STEP_V, VBIAS),
+              ("vbias_up", VTUNE, VBIAS + STEP_V), ("vbias_down", VTUNE, VBIAS - STEP_V))
+
+
+def run_length():
+    return SETTLE_S + (PHASES + 1.5) * KICK_PERIODS / LOWEST_FREQUENCY_HZ
+
+
+def parallel(jobs):
+    """Run (function, arguments) jobs, at most WORKERS ngspice at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def transient(setup, code, name, tstop, kicks=None, vtune=VTUNE, vbias=VBIAS, saves=None):
+    saves = saves or ["tankp", "tankn"]
+    output = f"{name}.txt"
+    tmax = MAX_STEP_PERIODS / PLAN_FREQUENCY_HZ
+    deck = harness.transient_deck(
+        f"lirano pnoise {name}", setup.header, setup.netlist, code, vtune, vbias,
+        tstop, tmax, kicks or {}, saves, output)
+    spice.run(deck, name, setup.folder)
+    path = os.path.join(setup.folder, output)
+    table = spice.read_table(path, [f"v({net})" for net in saves])
+    os.remove(path)
+    return table
+
+
+def differential(table):
+    return table["time"], table["v(tankp)"] - table["v(tankn)"]
+
+
+@dataclass
+class Settled:
+    reference: dict     # the free-running run, every saved net
+    stepped: list       # tank only, one run for each of BIAS_STEPS
+    injected: list      # tank only, one run for each kicked net under DC_CURRENT
+    tstop: float
+
+
+def settled_runs(setup, code):
+    tag = f"code{code}"
+    tstop = run_length()
+    jobs = [(transient, (setup, code, f"{tag}_ref", tstop, None, VTUNE, VBIAS, setup.saved))]
+    jobs += [(transient, (setup, code, f"{tag}_{name}", SETTLE_S, None, vtune, vbias))
+             for name, vtune, vbias in BIAS_STEPS]
+    jobs += [(transient, (setup, code, f"{tag}_dc_{net}", SETTLE_S, {net: DC_CURRENT}))
+             for net in setup.kicked]
+    reference, *others = parallel(jobs)
+    count = len(BIAS_STEPS)
+    return Settled(reference, others[:count], others[count:], tstop)
+
+
+def kicked_runs(setup, code, kick_times, charge, linearity_scale=None):
+    """One run for each kicked net with a kick at every phase, and one at a larger charge on tankp."""
+    tag = f"code{code}"
+    tstop = run_length()
+
+    def kicks(net, scale=1.0):
+        sources = {other: [] for other in setup.kicked}
+        sources[net] = [(time, scale * charge) for time in kick_times]
+        return sources
+
+    jobs = [(transient, (setup, code, f"{tag}_kick_{net}", tstop, kicks(net))) for net in setup.kicked]
+    if linearity_scale:
+        jobs.append((transient, (setup, code, f"{tag}_kick_tankp_x{linearity_scale:g}", tstop,
+                                 kicks("tankp", linearity_scale))))
+    results = parallel(jobs)
+    count = len(setup.kicked)
+    return results[:count], (results[count] if linearity_scale else None)

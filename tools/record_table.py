@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Tabulate the figures that `signoff sim` printed, one row a bench and corner, for the records in doc/."""
+
+import argparse
+import re
+import sys
+
+LINE = re.compile(r"^(\w+) ([\w.=,-]+): (.+)$")
+
+
+def read(path):
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            match = LINE.match(line.strip())
+            if not match:
+                continue
+            figures = {}
+            for item in match.group(3).split(", "):
+                name, _, value = item.partition("=")
+                if not value:
+                    raise ValueError(f"unparsed figure '{item}' in: {line.strip()}")
+                figures[name] = value
+            rows.append((match.group(1), match.group(2), figures))
+    if not rows:
+        raise ValueError(f"no bench results in {path}")
+    return rows
+
+
+def table(rows, names):
+    head = ["Bench", "Where"] + names
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for bench, where, figures in rows:
+        lines.append("| " + " | ".join([bench, where] + [figures.get(name, "") for name in names]) + " |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("log", help="what signoff sim printed")
+    parser.add_argument("names", nargs="*", help="figures to show, in order (default: all)")
+    arguments = parser.parse_args()
+    try:
+        rows = read(arguments.log)
+    except (OSError, ValueError) as error:
+        print(f"record_table: error: {error}", file=sys.stderr)
+        return 1
+    names = arguments.names or sorted({name for _, _, figures in rows for name in figures})
+    print(table(rows, names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
