@@ -19,7 +19,7 @@ crossings: build
 	signoff sim records/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
 		--out $(RECORDS)/crossings | tee $(RECORDS)/crossings.log
 	python3 tools/record_table.py $(RECORDS)/crossings.log f_min_ghz f_max_ghz step_max_pct range_min_pct \
-		v_stress_max_v vpp_diff_mv trip_late trip_early t_ready_ns errors i_ua pm_deg
+		v_stress_max_v vpp_diff_mv trip_late trip_early t_ready_ns errors i_ua pm_deg failure
 
 inversion:
 	python3 tools/inversion.py --jobs $(RECORD_JOBS) | tee build/inversion.md

@@ -37,6 +37,15 @@ def test_garbled_figure_fails(tmp_path):
         record_table.read(str(log))
 
 
+def test_failed_bench_kept_with_its_reason(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("pnoise tt: the command of bench pnoise exited with 1: no oscillation\n"
+                   "tune tt: f_min_ghz=2.03\n")
+    rows = record_table.read(str(log))
+    assert rows[0] == ("pnoise", "tt", {"failure": "the command of bench pnoise exited with 1: no oscillation"})
+    assert rows[1][2] == {"f_min_ghz": "2.03"}
+
+
 def test_log_without_results_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("Not a sign-off.\n")

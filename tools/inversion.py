@@ -58,10 +58,10 @@ def copy_project(folder, density):
 
 
 def run(folder, arguments, log):
+    """Run one signoff sim; a bench that fails leaves its figures out, and the table says so."""
     with open(log, "w") as handle:
         result = subprocess.run(arguments, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(arguments)} failed in {folder}; see {log}")
+    return result.returncode == 0
 
 
 def main():
@@ -70,6 +70,7 @@ def main():
     parser.add_argument("--jobs", default="2")
     arguments = parser.parse_args()
     rows = []
+    failures = 0
     for text in arguments.densities.split(","):
         density = float(text)
         folder = os.path.join(ROOT, "build", "inversion", f"d{text}")
@@ -83,14 +84,16 @@ def main():
         figures = {}
         for path in (log, loop_log):
             for _, _, values in record_table.read(path):
+                values.pop("failure", None)
                 figures.update(values)
         missing = [name for name in FIGURES if name not in figures]
         if missing:
-            print(f"inversion: error: {text} uA/um lacks {', '.join(missing)}", file=sys.stderr)
-            return 1
+            failures += 1
+            print(f"inversion: {text} uA/um gave no {', '.join(missing)}; see {log} and {loop_log}",
+                  file=sys.stderr)
         rows.append(("pair", f"{text} uA/um", figures))
     print(record_table.table(rows, FIGURES))
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -16,6 +16,10 @@ def read(path):
             if not match:
                 continue
             figures = {}
+            if "=" not in match.group(3).split(", ")[0]:
+                # A bench that failed prints its reason in place of figures.
+                rows.append((match.group(1), match.group(2), {"failure": match.group(3)}))
+                continue
             for item in match.group(3).split(", "):
                 name, _, value = item.partition("=")
                 if not value:
