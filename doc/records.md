@@ -1,0 +1,26 @@
+# Records outside sign-off
+
+These runs are too long for CI or look at cases beside the three sign-off corners. Each is a make
+target (mk/records.mk) that runs `signoff sim` on records/records.toml, which includes the sign-off
+configuration and adds the crossing corners and two record benches. The tables below were made with
+tools/record_table.py from what the runs printed.
+
+## Time step of the frequency benches
+
+Gear integration shifts an oscillator's frequency down by roughly (omega h)^2/3, so at 2.4 GHz a 5 ps
+step reads about 0.2% low. That is too much error under a 0.5% model-agreement row, so we reran the tune
+bench's circuit at code 4 and VTUNE 0.6 V (tt) at three steps, reading the frequency over 24 periods
+from about 10 ns, as the tune bench now does, and over 50 periods from 20 ns, as it did before.
+
+| Step | Frequency, 10 to 20 ns (MHz) | Frequency, 20 to 41 ns (MHz) | Below the 1 ps figure |
+|---|---|---|---|
+| 5 ps | 2384.62 | 2384.65 | 0.18% |
+| 2 ps | 2388.33 | 2388.40 | 0.023% |
+| 1 ps | 2388.88 | 2388.94 | |
+
+Run: `make step-study` on commit 30495fa, 2026-12-25 (records/step.sp, schematic, tt).
+
+The tune bench therefore runs at 2 ps, where halving the step moves the frequency by 0.023%, within the
+0.05% that we allow. The shorter window reads the same frequency as the old one within 0.003%, so the
+bench costs about what it did at 5 ps. The top bench keeps 5 ps, because its only frequency figure is
+the output check against the tank (1%), and its period is read against the tank in the same run.
