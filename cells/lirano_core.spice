@@ -37,10 +37,13 @@ XRVN VBIAS vgn VSS rppd w=0.5u l=2310u b=0
 * Varactor gate bypass, on while SETTLE is high
 * The growing swing pulls the varactor gates off VBIAS, and through 1.2 Mohm they would take
 * microseconds to return, so we hold them at VBIAS until READY.
+* The switches sit on an RF node and load the tank through the varactor coupling caps. At
+* 2u/0.13u the swing during SETTLE was 12% below its settled value (tune deck at tt), at
+* 1u/1u it is 0.9% below, and the gates still settle in a few hundred ns.
 XSIP settleb SETTLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSIN settleb SETTLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBVP VBIAS settleb vgp VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBVN VBIAS settleb vgn VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBVP VBIAS settleb vgp VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; weak, to spare the tank Q
+XBVN VBIAS settleb vgn VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Bank bias drivers, supplied from VBIAS so the off level needs no extra rail
 XBI0P bias0 B0 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
