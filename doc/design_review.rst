@@ -113,3 +113,44 @@ to 13 the second. A run that has not been made yet is marked as such.
        StrongARM and the trip level moved to 64% of the smallest settled swing.
      - Project rows trip_weakest (TRIP held 140 to 150 ns after wake) and trip_not_early (no TRIP
        before the swing first reaches 40% of its settled peak), 30 fixed-seed mismatch samples at slow
+   * - new
+     - Wake at the weakest code. At slow, code 7, VTUNE 0.1 V, READY came 224.4 ns after EN, about
+       227 ns at the slowest EN phase, because only the reference current charged the 5 pF tail filter
+       and the mirror gate during SETTLE (tail at 23% of its current 30 ns after EN).
+     - medium
+     - The tail splits SETTLE into a boost phase, in which five times the reference current charges the
+       mirror gate into a diode five times the reference device (same current density), and a bypass
+       phase that trims the gate to the reference. At slow, code 7, READY now comes @WEAKSLOW@ ns after
+       EN at its slowest phase (signoff sim top_weak at slow, @DATE@).
+     - Project rows wake_time_weakest and wake_amplitude_weakest (bench top_weak: code 7, VTUNE 0.1 V,
+       EN 24 ns after a REFCLK edge) at every corner
+   * - new
+     - Tail per bank code. At fast, code 0, VTUNE 1.1 V the drain is 1.534 V above bulk (1.543 V at ff,
+       1.32 V, -40 C) against 1.6 V, a 3.6% margin, where the tank's resistance is highest.
+     - medium
+     - Not built yet. A tail whose mirror units follow the bank code would lower the current at code 0
+       and could give amplitude and phase noise back at code 7.
+     - Open item; stress_tune at every corner and in the crossings run
+   * - new
+     - Current after EN falls. At ff, 1.32 V, 85 C with wcs passives the top bench counted 12.8 uA 60 to
+       80 ns after EN fell, above its own 10 uA check. The detector's followers keep conducting into their
+       grounded sources until their gates have discharged through the 115 kOhm bias divider.
+     - medium
+     - Not fixed yet: the detector needs a clamp on the follower gates or a header in their drains. The
+       top bench prints t_sleep_ns, the time after EN falls until the supply current stays below 2 uA:
+       @XING@ ns at that crossing (signoff sim top with the extra corner, @DATE@).
+     - The top bench's check c_idd_post at the crossings run; top.t_sleep_ns printed at every corner
+   * - new
+     - Frequency drift after READY. At tt the varactor gates relaxed through 1.2 MOhm after READY (the
+       frequency fell 3.5 MHz with 7.9 us), the tail dipped 12.7 uA when SETTLE fell and took about 10 us
+       to recover, and VBIAS and the pair gates were 3.3 mV low at READY. The first varactor gate bypass
+       (2u/0.13u) also loaded the tank, so the swing during SETTLE was 12% low and READY came at 86 to
+       89% of the final amplitude.
+     - medium
+     - Varactor gate bypass switches 1u/1u (0.9% of the swing). Tail filter resistor in four pieces whose
+       joints are tied to the gate during SETTLE, equal bypass switches with half-size dummies: in a
+       tail-only deck the tail moves by 0.16 to 0.57% in the 3 us after SETTLE falls. The figures assume
+       VBIAS from 1.0 V through 10 kOhm (the note on wake, settle and sleep entry). The bench that prints
+       the drift is not built yet: a 2.2 us run of core, tail, inductor and loads at tt took over 20 CPU
+       minutes.
+     - Open item: printed drift of the frequency from READY to a few microseconds after it

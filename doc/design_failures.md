@@ -98,3 +98,50 @@ the macro only has during wake. The bench now runs awake from the start, with SE
 as long after READY: the operating point holds the settled filter charge, a 0.2 pC kick starts the tank
 near its final swing, and the frequency is read from 20 to 45 ns. No figure of the old bench with the new
 filter was kept.
+
+## Tail slow to charge at the weakest code
+
+With the 2 MOhm and 5 pF filter, only the reference current of IBIAS charged the filter cap and the
+mirror gate during SETTLE, so at slow the tail was at 23% of its current 30 ns after EN, and at code 7,
+VTUNE 0.1 V READY came 224.4 ns after EN (top bench at slow, EN 1 ns after a REFCLK edge). SETTLE now
+has two phases inside the tail. For its first 12 to 16 ns a boost copies the reference current, multiplies
+it by five into the mirror gate and sinks it in a cascoded diode five times the reference device, so the
+gate charges five times faster and stops near its settled level at the same current density. The
+ordinary bypass then trims the gate to the reference. A tail-only deck gave 1.50 mA 30 ns after WAKE at
+slow, against 0.39 mA before.
+
+## Filter resistor charged through its ends
+
+The 2 MOhm filter resistor has about half a picofarad of body capacitance. Bypassed only at its ends, its
+midpoint was at 0.44 V of 0.51 V when SETTLE fell at slow, and it then drew the mirror gate down, so the
+tail dipped by about 1% within a microsecond of READY and took about 10 us to recover (tail-only deck at
+slow). The resistor is now four pieces whose joints are tied to the gate while SETTLE is high. The bypass
+NMOS and PMOS are equal in width, and half-size dummies on the gate side take back their channel charge
+when SETTLE falls.
+
+## Boost switches leaking into the filter
+
+The first boost had plain NMOS and PMOS switches on the mirror gate. Off at fast, 85 C, they leaked about
+10 nA, which pulled the gate 23 mV below the reference through the 2 MOhm filter over 30 us and cut the
+tail by 18% (tail-only deck at fast). The switches that touch the gate are now held off with their gates
+reverse biased by keepers, and the gate moves by about 2 mV over 30 us at fast, as it did before the
+boost.
+
+## Varactor gate bypass loads the tank
+
+The bypass of the varactor gate resistors (2u/0.13u PMOS) has a few kOhm on a node that carries most of
+the tank swing, so during SETTLE the swing was 12% below its settled value (tune deck at tt, SETTLE held
+high), and READY came at 86 to 89% of the final amplitude (signoff sim top at slow on commit ba50dd8 gave
+wake_amplitude 89.54%). The switches are now 1u/1u, which gives 0.9% in the same deck.
+
+## Detector still drawing current after EN falls
+
+At ff, 1.32 V, 85 C with wcs passives the top bench's check on the supply current 60 to 80 ns after EN
+falls (at most 10 uA) failed. Splitting the supply by block (dev deck of the top bench at that crossing)
+showed the detector drawing 91, 32, 9.9 and 1.3 uA in the windows 20, 40, 60 and 100 ns after EN, out of
+98, 36, 12.9 and 3.5 uA. The detector's followers keep their drains on VDD in sleep, while their gates lose
+their bias only through the 50 kOhm and 65 kOhm divider, with a time constant of about 40 ns, and their
+sources are clamped to VSS, so they conduct until the gates fall below threshold. The rest is the pair
+charging the tail node through the inductor. The fix belongs in the detector (a clamp on the follower
+gates, or a header in their drains) and is not made yet. The top bench now prints t_sleep_ns, the time
+after EN falls at which the supply current stays below the sleep limit.
