@@ -120,8 +120,8 @@ to 13 the second. A run that has not been made yet is marked as such.
      - medium
      - The tail splits SETTLE into a boost phase, in which five times the reference current charges the
        mirror gate into a diode five times the reference device (same current density), and a bypass
-       phase that trims the gate to the reference. At slow, code 7, READY now comes @WEAKSLOW@ ns after
-       EN at its slowest phase (signoff sim top_weak at slow, @DATE@).
+       phase that trims the gate to the reference. At slow, code 7, READY now comes 176.4 ns after
+       EN at its slowest phase (signoff sim top_weak at slow, 2026-12-25).
      - Project rows wake_time_weakest and wake_amplitude_weakest (bench top_weak: code 7, VTUNE 0.1 V,
        EN 24 ns after a REFCLK edge) at every corner
    * - new
@@ -137,8 +137,10 @@ to 13 the second. A run that has not been made yet is marked as such.
        grounded sources until their gates have discharged through the 115 kOhm bias divider.
      - medium
      - Not fixed yet: the detector needs a clamp on the follower gates or a header in their drains. The
-       top bench prints t_sleep_ns, the time after EN falls until the supply current stays below 2 uA:
-       @XING@ ns at that crossing (signoff sim top with the extra corner, @DATE@).
+       top bench prints t_sleep_ns, the time after EN falls until the supply current stays below 2 uA.
+       It is 90 ns at tt and slow and 160 ns at fast, and at that crossing the current had not stayed
+       below 2 uA within the 220 ns of the run (signoff sim top at each corner, and with the crossing
+       added as a corner, 2026-12-25).
      - The top bench's check c_idd_post at the crossings run; top.t_sleep_ns printed at every corner
    * - new
      - Frequency drift after READY. At tt the varactor gates relaxed through 1.2 MOhm after READY (the
@@ -150,7 +152,12 @@ to 13 the second. A run that has not been made yet is marked as such.
      - Varactor gate bypass switches 1u/1u (0.9% of the swing). Tail filter resistor in four pieces whose
        joints are tied to the gate during SETTLE, equal bypass switches with half-size dummies: in a
        tail-only deck the tail moves by 0.16 to 0.57% in the 3 us after SETTLE falls. The figures assume
-       VBIAS from 1.0 V through 10 kOhm (the note on wake, settle and sleep entry). The bench that prints
-       the drift is not built yet: a 2.2 us run of core, tail, inductor and loads at tt took over 20 CPU
-       minutes.
+       VBIAS from 1.0 V through 10 kOhm (the note on wake, settle and sleep entry). The drift itself is
+       not removed: a PMOS switch conducts more while the varactor gate swings above VBIAS than below,
+       so it rectifies the swing and holds the gate's mean 7.6 mV below VBIAS during SETTLE, with 2u/0.13u
+       as with 1u/1u. With READY at 142 ns the frequency still fell from 2385.60 to 2384.50 MHz between
+       160 and 1150 ns (dev deck of core, tail, inductor, buffers and detector at tt, 5 ps step). A switch
+       that conducts evenly both ways (an NMOS beside each PMOS) changes the core's topology and is not
+       made. The bench that prints the drift is not built yet: 2.2 us at tt with a 25 ps step took over
+       20 CPU minutes.
      - Open item: printed drift of the frequency from READY to a few microseconds after it

@@ -134,6 +134,12 @@ the tank swing, so during SETTLE the swing was 12% below its settled value (tune
 high), and READY came at 86 to 89% of the final amplitude (signoff sim top at slow on commit ba50dd8 gave
 wake_amplitude 89.54%). The switches are now 1u/1u, which gives 0.9% in the same deck.
 
+The switches do not hold the gates at VBIAS, though. A PMOS conducts more while its far end swings above
+VBIAS than below it, so it rectifies the swing, and the gates' mean sat 7.6 mV below VBIAS during SETTLE
+at tt with either size. After READY they relax through 1.2 MOhm, and the frequency fell from 2385.60 to
+2384.50 MHz between 18 ns and 1 us after READY (dev deck of core, tail, inductor, buffers and detector at
+tt, 5 ps step, READY at 142 ns).
+
 ## Detector still drawing current after EN falls
 
 At ff, 1.32 V, 85 C with wcs passives the top bench's check on the supply current 60 to 80 ns after EN
@@ -144,4 +150,5 @@ their bias only through the 50 kOhm and 65 kOhm divider, with a time constant of
 sources are clamped to VSS, so they conduct until the gates fall below threshold. The rest is the pair
 charging the tail node through the inductor. The fix belongs in the detector (a clamp on the follower
 gates, or a header in their drains) and is not made yet. The top bench now prints t_sleep_ns, the time
-after EN falls at which the supply current stays below the sleep limit.
+after EN falls at which the supply current stays below the sleep limit: 90 ns at tt and slow, 160 ns
+at fast, and not within the 220 ns of the run at the crossing (signoff sim top, 2026-12-25).

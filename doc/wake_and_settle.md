@@ -40,6 +40,9 @@ after WAKE, and a dip of 0.5 to 0.9% within a microsecond of the fall of SETTLE.
 While SETTLE is high two PMOS switches (1u/1u) tie the varactor gates to VBIAS, past their 1.2 MOhm
 resistors. The switches sit on nodes that carry most of the tank swing, so they are kept weak: they cost
 0.9% of the swing during SETTLE at tt.
+Note that a PMOS switch conducts more while the gate swings above VBIAS than below it, so it holds the
+gates' mean about 7.6 mV below VBIAS at tt rather than at VBIAS, and the frequency still drifts by about
+1.1 MHz in the first microsecond after READY.
 
 Every figure in this note and in the top benches assumes that VBIAS is driven from 1.0 V through
 10 kOhm, as in benches/bias.spice. The varactor gates and the pair gates take their charge at wake
