@@ -17,10 +17,10 @@ vsettle settlesrc 0 pwl(0 0 2n 0 2.1n {vdd})
 rsettle settlesrc settle 100
 vready readysrc 0 0
 rready readysrc ready 100
-* Comparator clock at its earliest phase in the macro: the sequencer passes CLKD only once its reset
-* synchroniser has released, two REFCLK rising edges after EN, so the first falling edge comes 37.5 ns
-* after WAKE at the soonest.
-vclkd clkdsrc 0 pulse(0 {vdd} 27.1n 100p 100p 12.4n 25n)
+* Comparator clock at its earliest phase in the macro. When EN rises just before REFCLK falls, the
+* runt on the gated clock is the synchroniser's first edge and the next REFCLK rise its second, so
+* CLKD first rises 12.5 ns and first falls 25 ns after WAKE.
+vclkd clkdsrc 0 pulse(0 {vdd} 14.5n 100p 100p 12.4n 25n)
 rclkd clkdsrc clkd 100
 
 xcore vdd 0 tankp tankn tail vbias vtune b2 b1 b0 settle lirano_core
@@ -36,7 +36,7 @@ xseed tankp bench_seed t0=4e-9
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(trip) v(wake)
+save v(tankp) v(tankn) v(trip) v(wake) v(xdet.hold) v(xdet.ref)
 tran 5p 155n 0 5p
 let vd = v(tankp) - v(tankn)
 meas tran twake when v(wake)=0.5 rise=1
@@ -55,9 +55,19 @@ meas tran triplate min v(trip) from=$&t1 to=$&t2
 let half = 0.5*v(wake)[length(v(wake)) - 1]
 let trip_early = tripearly gt half
 let trip_late = triplate gt half
+
+* Hold above reference at the settled swing, without the comparator's offset
+let hr = v(xdet.hold) - v(xdet.ref)
+meas tran holdref avg hr from=$&t1 to=$&t2
+let trip_margin_mv = holdref*1e3
+let te = t40 - 2e-9
+meas tran holdref40 avg hr from=$&te to=$&t40
+let early_margin_mv = -holdref40*1e3
 echo "vpp_diff_mv = $&vpp_diff_mv"
 echo "trip_early = $&trip_early"
 echo "trip_late = $&trip_late"
+echo "trip_margin_mv = $&trip_margin_mv"
+echo "early_margin_mv = $&early_margin_mv"
 echo "source = schematic"
 .endc
 .end

@@ -10,7 +10,7 @@ XIWN wakeb WAKE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * RTRIP sets the trip level: the replica gates sit IDIV * RTRIP above the detector gates.
 XHDR vdiv wakeb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRTOP vdiv vref VSS rppd w=0.5u l=95u b=0            ; 50 kohm
-XRTRIP vref vdet VSS rppd w=1u l=7.2u b=0             ; 2 kohm, about 20 mV at 1.2 V: trip near 64% of the smallest settled swing
+XRTRIP vref vdet VSS rppd w=1u l=5.6u b=0             ; 1.5 kohm, 14 mV at 1.08 V and 17 mV at 1.32 V, see the detector note
 XRBOT vdet VSS VSS rppd w=0.5u l=124u b=0            ; 65 kohm, detector gates near 0.65 V
 
 * Detector followers, AC-coupled to the tank
@@ -20,7 +20,7 @@ XRBP vdet gatep VSS rppd w=0.5u l=95u b=0            ; 50 kohm, corner far below
 XRBN vdet gaten VSS rppd w=0.5u l=95u b=0
 XFP VDD gatep hold VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4 um2 for about 2 mV sigma
 XFN VDD gaten hold VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRH hold VSS VSS rppd w=0.5u l=95u b=0               ; 50 kohm bleed, 5 ns with the hold cap alone, about twice that with the preamplifier's gate
+XRH hold VSS VSS rppd w=0.5u l=380u b=0              ; 200 kohm bleed: about 1 uA keeps the followers in weak inversion, where they rectify most
 XCH hold VSS cap_cmim w=8u l=8u                      ; 0.1 pF hold cap
 
 * Replica, same devices and bleed, no swing
@@ -35,7 +35,7 @@ XCRPP INP repp cap_cmim w=5.6u l=5.6u
 XCRPN INN repp cap_cmim w=5.6u l=5.6u
 XCRNP INP repn cap_cmim w=5.6u l=5.6u
 XCRNN INN repn cap_cmim w=5.6u l=5.6u
-XRR ref VSS VSS rppd w=0.5u l=95u b=0
+XRR ref VSS VSS rppd w=0.5u l=380u b=0
 XCR ref VSS cap_cmim w=8u l=8u
 
 * Sleep discharge
