@@ -28,9 +28,9 @@ module lirano_seq (
 
     // Outputs
     assign WAKE   = EN;
-    // The comparator clock waits for the released reset, so its first decision falls at least one and a
-    // half REFCLK periods after EN, when the detector hold and replica nodes have settled. A decision
-    // before that could not be registered anyway, since the TRIP register is held in reset until then.
+    // The comparator clock waits for the released reset, so its first decision falls at least one REFCLK
+    // period after EN (25 ns, when EN rises just before REFCLK falls and the runt is the first edge). A
+    // decision before that could not be registered anyway, since the TRIP register is held in reset.
     assign CLKD   = clock & WAKE & reset_n;
     assign READY  = ready_q & EN;
     assign SETTLE = EN & ~READY;

@@ -50,10 +50,24 @@ two synchroniser cycles pass during start-up, well before the detector can trip 
 nothing to the wake time.
 
 CLKD is the gated clock ANDed with WAKE and with the synchroniser's output, so the comparator makes its
-first decision on the falling edge after edge 2, at least 37.5 ns after EN. Earlier decisions could not be
-registered, since the TRIP register is still in reset, and the first of them came before the detector's
-hold and replica nodes had settled: at slow the comparator tripped on noise 11.5 ns after EN (see
-Design failures and their fixes, "Detector decides before it has settled").
+first decision on the falling edge after edge 2. Earlier decisions could not be registered, since the TRIP
+register is still in reset, and the first of them came before the detector's hold and replica nodes had
+settled: at slow the comparator tripped on noise 11.5 ns after EN (see Design failures and their fixes,
+"Detector decides before it has settled").
+
+When EN rises while REFCLK is high, the gated clock rises with EN, and that edge (the runt above) is
+edge 1. Edge 2 is then the next REFCLK rising edge, and CLKD falls for the first time half a period
+later. The first falling CLKD edge therefore comes between 25 and 50 ns after EN:
+
+| EN rises | Edge 1 | First falling CLKD edge after EN |
+|---|---|---|
+| just after a REFCLK rising edge | with EN | 37.5 ns |
+| 11 ns after a REFCLK rising edge | with EN | 26.5 ns |
+| just before a REFCLK falling edge | with EN, a runt of the remaining high time | 25 ns |
+| while REFCLK is low | next REFCLK rising edge | 37.5 to 50 ns |
+
+A runt too short to clock the first flip-flop moves the case to the last row. The startup testbench
+clocks the comparator at the earliest phase, with CLKD rising 12.5 ns and falling 25 ns after WAKE.
 
 ## Views
 
