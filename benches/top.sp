@@ -84,6 +84,36 @@ meas tran outnpost max v(outn) from=$&toff to=460n
 meas tran amppost max vd from=440n to=460n
 meas tran iddpost avg i(vdd) from=440n to=460n
 
+* Output pulses
+* Every pulse of both outputs from the first edge to the last, those at READY
+* and at sleep too. An output that never pulses reads as zero.
+let out_pulse_min_pct = 100
+let out_peak_min_v = 2*v(vdd)[0]
+foreach node outp outn
+  let above = v($node) gt $&half
+  let points = length(above)
+  let last = points - 1
+  let before = points - 2
+  let step = above[1,$&last] - above[0,$&before]
+  let rises = mean(step gt 0)*length(step) - 0.5
+  let falls = mean(step lt 0)*length(step) - 0.5
+  let pulses = rises + (falls - rises)*(falls lt rises)
+  let k = 1
+  while k lt pulses + 1
+    meas tran tpr when v($node)=$&half rise=$&k
+    meas tran tpf when v($node)=$&half fall=$&k
+    meas tran vpk max v($node) from=$&tpr to=$&tpf
+    let width = 100*(tpf - tpr)/period
+    let out_pulse_min_pct = out_pulse_min_pct + (width - out_pulse_min_pct)*(width lt out_pulse_min_pct)
+    let out_peak_min_v = out_peak_min_v + (vpk - out_peak_min_v)*(vpk lt out_peak_min_v)
+    let k = k + 1
+  end
+  if pulses lt 1
+    let out_pulse_min_pct = 0
+    let out_peak_min_v = 0
+  end
+end
+
 * Checks, one count each
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
@@ -131,6 +161,8 @@ echo "i_tail_30ns_ma = $&i_tail_30ns_ma"
 echo "p_mw = $&p_mw"
 echo "f_out_ghz = $&f_out_ghz"
 echo "duty_pct = $&duty_pct"
+echo "out_pulse_min_pct = $&out_pulse_min_pct"
+echo "out_peak_min_v = $&out_peak_min_v"
 echo "v_stress_max_v = $&stress"
 echo "errors = $&errors"
 echo "source = schematic"

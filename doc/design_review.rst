@@ -113,3 +113,42 @@ to 13 the second. A run that has not been made yet is marked as such.
        StrongARM and the trip level moved to 64% of the smallest settled swing.
      - Project rows trip_weakest (TRIP held 140 to 150 ns after wake) and trip_not_early (no TRIP
        before the swing first reaches 40% of its settled peak), 30 fixed-seed mismatch samples at slow
+   * -
+     - Trip level when hot. At slow, 1.08 V, 85 C, code 7 and VTUNE 0.1 V, the startup testbench with
+       30 fixed-seed samples missed trip_weakest in 8 samples, and at ff, 1.32 V, 85 C with wcs passives
+       TRIP never rose, so READY never rose. The followers ran in moderate inversion, so their
+       rectification at the settled swing fell to about the 18.5 mV replica offset when hot.
+     - high
+     - Detector bleeds of 200 kOhm put the followers in weak inversion, where they rectify about a
+       third more, and a 1.5 kOhm replica tap sets the offset to 14 mV at 1.08 V and 17 mV at 1.32 V,
+       between the 40% bound (5 to 7 mV of rectification at every corner) and the smallest settled
+       swing (about 24 mV, slow, 1.08 V, 85 C). Without mismatch TRIP holds with 7.1 mV to spare at ff,
+       1.32 V, 85 C with wcs passives, where it had -5.1 mV before (the buffer and detector note).
+     - Project rows trip_weakest and trip_not_early at slow (30 samples), and the same figures as
+       trip_weakest_hot and trip_not_early_hot (slow, 85 C, 10 samples), trip_weakest_high_supply and
+       trip_not_early_high_supply (slow, 1.32 V at -40 and 85 C, 5 samples a point), trip_weakest_fast
+       and trip_not_early_fast (fast, 5 samples). The crossing with wcs passives stays in the crossings
+       run.
+   * -
+     - Earliest comparator decision. When EN rises while REFCLK is high, the gated clock rises with EN
+       and clocks the synchroniser, so the first falling CLKD edge can come 25 ns after EN (26.5 ns with
+       EN 11 ns after a rising edge), while the sequencer note and the startup testbench assumed at
+       least 37.5 ns.
+     - medium
+     - The logic is unchanged. The startup testbench clocks the comparator at the true earliest phase
+       (CLKD rising 12.5 ns and falling 25 ns after WAKE), and the sequencer note gives the range of
+       25 to 50 ns with its cases.
+     - Rows trip_not_early, trip_not_early_hot, trip_not_early_high_supply and trip_not_early_fast, all
+       with the comparator clocked at the earliest phase
+   * -
+     - Runt output pulses. READY is not synchronous with the tank and its edge takes up to 254 ps, so
+       the first OUTN pulse at fast was 160.6 ps wide against 196.6 ps, and the last OUTP pulse at tt
+       reached only 1.162 V. A divider can miscount a runt.
+     - medium
+     - Each buffer retimes READY to its own output: a flip-flop on a falling edge of the squared
+       signal, a latch open while it is high and a latch open while it is low, whose output gates the
+       output stage. The enable changes only early in a low phase, so pulses start and stop whole. When
+       EN falls, the buffer runs on for about 5 ns through an RC-delayed stop, so the enable can leave
+       on a falling edge before the headers are cut.
+     - Top-bench figures out_pulse_min_pct and out_peak_min_v, with project rows out_pulse_min and
+       out_peak_min_tt, out_peak_min_slow and out_peak_min_fast at every corner

@@ -98,3 +98,60 @@ the macro only has during wake. The bench now runs awake from the start, with SE
 as long after READY: the operating point holds the settled filter charge, a 0.2 pC kick starts the tank
 near its final swing, and the frequency is read from 20 to 45 ns. No figure of the old bench with the new
 filter was kept.
+
+## Trip level lost when hot
+
+The second table of the design review of the plan reports that at slow, 1.08 V, 85 C, code 7 and
+VTUNE 0.1 V, 8 of 30 mismatch samples of the startup testbench did not hold TRIP, and that at ff,
+1.32 V, 85 C with wcs passives TRIP never rose, so READY never rose. With the
+comparator clocked at its earliest phase and no mismatch, hold minus reference at the settled swing was
++12.3 mV at slow, -40 C, but -1.3 mV at slow, 85 C, -0.3 mV at fast and -5.1 mV at ff with wcs
+passives, so TRIP was not held at 85 C even without mismatch (signoff sim startup, samples 0, slow at
+-40 and 85 C, tt, fast, and a copy of the configuration with the ff, wcs corner added, 2026-12-25). The
+50 kOhm bleeds ran the followers at about 4 uA, in moderate inversion, where they rectify a third less
+than in weak inversion, and the rectification falls with temperature. The bleeds are now 200 kOhm
+(about 1 uA) and the replica tap 1.5 kOhm, which puts the trip level between the 40% bound and the
+smallest settled swing at every corner and temperature (the buffer and detector note). A tap current from
+a VGS over rppd was not used, because that VGS moves by 40% from slow and cold to fast and hot while the
+rectification of a weak-inversion follower does not follow the process.
+
+## Startup testbench clocked the comparator later than the macro can
+
+The testbench and the sequencer note took the first falling CLKD edge to come at least 37.5 ns after EN.
+When EN rises while REFCLK is high, the gated clock's first edge comes with EN, and the first falling
+CLKD edge can come 25 ns after EN, so the earliest decision was never tested. The testbench now clocks
+the comparator at 25 ns, and no sample tripped early there (the buffer and detector note).
+
+## Runt output pulses at READY and at sleep
+
+READY comes from the REFCLK domain and its edge takes up to 254 ps, and it gated the buffers' NAND
+directly, so the output could start or stop in the middle of a tank half-period. The second table of the
+design review of the plan gives the first OUTN pulse at fast as 160.6 ps wide against 196.6 ps, and the
+last OUTP pulse at tt peaking at 1.162 V. Each buffer now retimes READY to its own squared signal, and
+stays powered for a few nanoseconds after WAKE falls so that the enable can leave on a falling edge (the buffer
+and detector note). The top testbench now prints the narrowest pulse of both outputs over the whole run
+(out_pulse_min_pct) and the lowest high level of any pulse (out_peak_min_v).
+
+With the buffer as it was, the narrowest pulse at tt was 40.9% of the period and the lowest peak 1.186 V
+(signoff sim top at tt on a copy of the configuration that points at the previous cells, 2026-12-25).
+With the retimed enable, signoff sim top gave these figures (2026-12-25):
+
+| Corner | out_pulse_min_pct | out_peak_min_v | duty_pct | p_mw |
+|---|---|---|---|---|
+| tt | 47.4 | 1.232 | 47.7 | 4.38 |
+| slow | 45.1 | 1.087 | 51.0 | 3.29 |
+| fast | 47.8 | 1.345 | 48.0 | 5.60 |
+
+At slow the narrowest pulse is the first OUTN pulse after READY (190.8 ps). The pulses after it are
+about 47% of the period for some nanoseconds before the duty cycle settles at 51%. The retiming adds
+about 0.4 mW at tt (3.98 mW before, same copy of the configuration), and the sleep current at fast rose
+from 1.12 to 1.32 uA (signoff sim sleep at fast, before and after).
+
+A first version clocked the last stage with a flip-flop on the falling edge of square. en then came
+220 ps after the falling edge at tt, later than the 204 ps low phase, so it rose inside a high phase and
+the first pulse was 134 ps wide against about 200 ps (dev buffer deck at tt, 0.2 V at 2.45 GHz). The
+last stage is now a latch open while square is low, fed by a latch open while square is high, and its
+gate drives en directly. With an inverter after that gate the first OUTN pulse at slow was 45.8% of the
+period, and without it 45.1%, while en now settles 108 to 130 ps ahead of the next rising edge at slow in
+the dev deck. The narrow first pulses at slow therefore do not come from the enable's timing, and their
+cause is still open.
