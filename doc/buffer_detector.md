@@ -122,7 +122,7 @@ sits only 5 to 7 mV up at every corner and temperature. A trip level that stays 
 has room on both sides everywhere, and the divider's offset, a ratio of rppd resistors times the supply,
 does that. An offset from a VGS over rppd, as a temperature-tracking reference would give, was tried on
 paper and rejected: the followers' VGS at their bias falls from 0.374 V (ss, -40 C) to 0.219 V (ff,
-85 C), so an offset scaled to it would drop below the 40% bound at fast, while the rectification of a
+85 C, dev operating-point deck at 4 uA), so an offset scaled to it would drop below the 40% bound at fast, while the rectification of a
 weak-inversion follower does not depend on the process.
 
 The figures below are from the startup testbench (code 7, VTUNE 0.1 V, comparator clocked at its
