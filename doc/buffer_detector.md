@@ -57,10 +57,10 @@ fast) en changed 92 to 114 ps after a falling edge at slow, 108 to 130 ps before
 and 34 to 44 ps after a falling edge at fast.
 
 READY and WAKE fall together when EN falls. WAKE low clears the flip-flop at once, and en follows on a
-falling edge of square within one and a half periods, while the tank still swings. A 50 kOhm and 96 fF delay on the inverse of
-WAKE then raises stop about 5 ns later (tt, dev buffer deck), which cuts both headers, holds square low
-and clears the first latch. In sleep the retiming stages hold en low on the real rail, so the first wake
-after power-up starts clean too.
+falling edge of square within one and a half periods, while the tank still swings. A 50 kOhm and 96 fF
+delay on the inverse of WAKE then raises stop about 5 ns later (tt, dev buffer deck), which cuts both
+headers, holds square low and clears the first latch. In sleep the retiming stages hold en low on the
+real rail, so the first wake after power-up starts clean too.
 
 ### Measured figures (schematic)
 
@@ -115,15 +115,15 @@ The bleed sets the followers' current to about 1 uA, which keeps them in weak in
 follower's mean output rises by n Vt ln I0(A / n Vt) for a gate amplitude A, which is as much as a
 source follower can rectify. At 4 uA (50 kOhm) they were in moderate inversion and rectified about a
 third less, so at slow, 85 C the hold node rose only about 17 mV at the settled swing, against a 18.5 mV
-offset, and TRIP was lost. The rectification still falls with temperature, from about 40 mV at
--40 C to 24 mV at 85 C at the settled swing (slow, 1.08 V), because Vt rises and the swing falls. At 40%
-of the settled swing, where the detector must not yet trip, the hold node lags the growing swing and
-sits only 5 to 7 mV up at every corner and temperature. A trip level that stays near 15 mV therefore
-has room on both sides everywhere, and the divider's offset, a ratio of rppd resistors times the supply,
-does that. An offset from a VGS over rppd, as a temperature-tracking reference would give, was tried on
-paper and rejected: the followers' VGS at their bias falls from 0.374 V (ss, -40 C) to 0.219 V (ff,
-85 C, dev operating-point deck at 4 uA), so an offset scaled to it would drop below the 40% bound at fast, while the rectification of a
-weak-inversion follower does not depend on the process.
+offset, and TRIP was lost. The rectification still falls with temperature, from about 40 mV at -40 C to
+24 mV at 85 C at the settled swing (slow, 1.08 V), because Vt rises and the swing falls. At 40% of the
+settled swing, where the detector must not yet trip, the hold node lags the growing swing and sits only
+5 to 7 mV up at every corner and temperature. A trip level that stays near 15 mV therefore has room on
+both sides everywhere, and the divider's offset, a ratio of rppd resistors times the supply, does that.
+An offset from a VGS over rppd, as a temperature-tracking reference would give, was tried on paper and
+rejected: the followers' VGS at their bias falls from 0.374 V (ss, -40 C) to 0.219 V (ff, 85 C, dev
+operating-point deck at 4 uA), so an offset scaled to it would drop below the 40% bound at fast, while
+the rectification of a weak-inversion follower does not depend on the process.
 
 The figures below are from the startup testbench (code 7, VTUNE 0.1 V, comparator clocked at its
 earliest phase). trip_margin_mv is hold minus reference averaged 140 to 150 ns after WAKE, and
