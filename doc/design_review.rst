@@ -113,7 +113,7 @@ to 13 the second. A run that has not been made yet is marked as such.
        StrongARM and the trip level moved to 64% of the smallest settled swing.
      - Project rows trip_weakest (TRIP held 140 to 150 ns after wake) and trip_not_early (no TRIP
        before the swing first reaches 40% of its settled peak), 30 fixed-seed mismatch samples at slow
-   * - new
+   * - 14
      - Wake at the weakest code. At slow, code 7, VTUNE 0.1 V, READY came 224.4 ns after EN, about
        227 ns at the slowest EN phase, because only the reference current charged the 5 pF tail filter
        and the mirror gate during SETTLE (tail at 23% of its current 30 ns after EN).
@@ -124,14 +124,14 @@ to 13 the second. A run that has not been made yet is marked as such.
        EN at its slowest phase (signoff sim top_weak at slow, 2026-12-25).
      - Project rows wake_time_weakest and wake_amplitude_weakest (bench top_weak: code 7, VTUNE 0.1 V,
        EN 24 ns after a REFCLK edge) at every corner
-   * - new
+   * - 15
      - Tail per bank code. At fast, code 0, VTUNE 1.1 V the drain is 1.534 V above bulk (1.543 V at ff,
        1.32 V, -40 C) against 1.6 V, a 3.6% margin, where the tank's resistance is highest.
      - medium
      - Not built yet. A tail whose mirror units follow the bank code would lower the current at code 0
        and could give amplitude and phase noise back at code 7.
      - Open item; stress_tune at every corner and in the crossings run
-   * - new
+   * - 16
      - Current after EN falls. At ff, 1.32 V, 85 C with wcs passives the top bench counted 12.8 uA 60 to
        80 ns after EN fell, above its own 10 uA check. The detector's followers keep conducting into their
        grounded sources until their gates have discharged through the 115 kOhm bias divider.
@@ -142,7 +142,7 @@ to 13 the second. A run that has not been made yet is marked as such.
        below 2 uA within the 220 ns of the run (signoff sim top at each corner, and with the crossing
        added as a corner, 2026-12-25).
      - The top bench's check c_idd_post at the crossings run; top.t_sleep_ns printed at every corner
-   * - new
+   * - 17
      - Frequency drift after READY. At tt the varactor gates relaxed through 1.2 MOhm after READY (the
        frequency fell 3.5 MHz with 7.9 us), the tail dipped 12.7 uA when SETTLE fell and took about 10 us
        to recover, and VBIAS and the pair gates were 3.3 mV low at READY. The first varactor gate bypass
@@ -161,3 +161,42 @@ to 13 the second. A run that has not been made yet is marked as such.
        made. The bench that prints the drift is not built yet: 2.2 us at tt with a 25 ps step took over
        20 CPU minutes.
      - Open item: printed drift of the frequency from READY to a few microseconds after it
+   * - 18
+     - Trip level when hot. At slow, 1.08 V, 85 C, code 7 and VTUNE 0.1 V, the startup testbench with
+       30 fixed-seed samples missed trip_weakest in 8 samples, and at ff, 1.32 V, 85 C with wcs passives
+       TRIP never rose, so READY never rose. The followers ran in moderate inversion, so their
+       rectification at the settled swing fell to about the 18.5 mV replica offset when hot.
+     - high
+     - Detector bleeds of 200 kOhm put the followers in weak inversion, where they rectify about a
+       third more, and a 1.5 kOhm replica tap sets the offset to 14 mV at 1.08 V and 17 mV at 1.32 V,
+       between the 40% bound (5 to 7 mV of rectification at every corner) and the smallest settled
+       swing (about 24 mV, slow, 1.08 V, 85 C). Without mismatch TRIP holds with 7.1 mV to spare at ff,
+       1.32 V, 85 C with wcs passives, where it had -5.1 mV before (the buffer and detector note).
+     - Project rows trip_weakest and trip_not_early at slow (30 samples), and the same figures as
+       trip_weakest_hot and trip_not_early_hot (slow, 85 C, 10 samples), trip_weakest_high_supply and
+       trip_not_early_high_supply (slow, 1.32 V at -40 and 85 C, 5 samples a point), trip_weakest_fast
+       and trip_not_early_fast (fast, 5 samples). The crossing with wcs passives stays in the crossings
+       run.
+   * - 19
+     - Earliest comparator decision. When EN rises while REFCLK is high, the gated clock rises with EN
+       and clocks the synchroniser, so the first falling CLKD edge can come 25 ns after EN (26.5 ns with
+       EN 11 ns after a rising edge), while the sequencer note and the startup testbench assumed at
+       least 37.5 ns.
+     - medium
+     - The logic is unchanged. The startup testbench clocks the comparator at the true earliest phase
+       (CLKD rising 12.5 ns and falling 25 ns after WAKE), and the sequencer note gives the range of
+       25 to 50 ns with its cases.
+     - Rows trip_not_early, trip_not_early_hot, trip_not_early_high_supply and trip_not_early_fast, all
+       with the comparator clocked at the earliest phase
+   * - 20
+     - Runt output pulses. READY is not synchronous with the tank and its edge takes up to 254 ps, so
+       the first OUTN pulse at fast was 160.6 ps wide against 196.6 ps, and the last OUTP pulse at tt
+       reached only 1.162 V. A divider can miscount a runt.
+     - medium
+     - Each buffer retimes READY to its own output: a flip-flop on a falling edge of the squared
+       signal, a latch open while it is high and a latch open while it is low, whose output gates the
+       output stage. The enable changes only early in a low phase, so pulses start and stop whole. When
+       EN falls, the buffer runs on for about 5 ns through an RC-delayed stop, so the enable can leave
+       on a falling edge before the headers are cut.
+     - Top-bench figures out_pulse_min_pct and out_peak_min_v, with project rows out_pulse_min and
+       out_peak_min_tt, out_peak_min_slow and out_peak_min_fast at every corner

@@ -5,8 +5,8 @@ RECORD_JOBS ?= 4
 CROSSINGS := ff_1v08_85c,ss_1v32_m40c,ss_1v08_85c,ss_1v32_85c,ss_1v08_m40c_bcs,ff_1v32_85c_wcs,sf_1v2_27c,fs_1v2_27c,ff_1v32_m40c
 CROSSING_BENCHES := tune startup top sleep buffer_loop
 
-.PHONY: records step-study crossings inversion
-records: step-study crossings inversion
+.PHONY: records step-study crossings wake-phase inversion
+records: step-study crossings wake-phase inversion
 
 step-study:
 	mkdir -p $(RECORDS)
@@ -23,3 +23,12 @@ crossings: build
 
 inversion:
 	python3 tools/inversion.py --jobs $(RECORD_JOBS) | tee build/inversion.md
+
+# EN at 0.2, 1, 6, 11, 16, 21 and 24 ns after the REFCLK edge at 50.5 ns, at code 4 (top) and code 7 (top_weak)
+EN_TIMES := 50.7e-9,51.5e-9,56.5e-9,61.5e-9,66.5e-9,71.5e-9,74.5e-9
+
+wake-phase: build
+	mkdir -p $(RECORDS)
+	signoff sim signoff/lirano.toml top top_weak --corner slow --at ten=$(EN_TIMES) -j $(RECORD_JOBS) \
+		--out $(RECORDS)/wake_phase | tee $(RECORDS)/wake_phase.log
+	python3 tools/record_table.py $(RECORDS)/wake_phase.log t_ready_ns amp_ready_pct t_cross_ns t_trip_ns errors failure
