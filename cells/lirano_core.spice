@@ -7,8 +7,8 @@
 XCP TANKP na cap_cmim w=9u l=9u                 ; 0.123 pF, one code step
 XCN TANKN nb cap_cmim w=9u l=9u
 XSW na BIT nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u   ; 26 ohm at 1.08 V, unit Q near 40
-XRA na BIAS VSS rppd w=0.5u l=38u b=0            ; 20 kohm, well above the 4 kohm of the off node
-XRB nb BIAS VSS rppd w=0.5u l=38u b=0
+XRA na BIAS VSS rppd w=0.5u l=8.955u b=3         ; 20 kohm (38 um in four stripes), well above the 4 kohm of the off node
+XRB nb BIAS VSS rppd w=0.5u l=8.955u b=3
 .ends lirano_core_unit
 
 .subckt lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0 SETTLE
@@ -22,17 +22,18 @@ XC1P TANKN gp cap_cmim w=32.6u l=32.6u         ; C1 1.6 pF
 XC2P gp VSS cap_cmim w=8.9u l=8.9u             ; C2 0.12 pF, plus about 0.45 pF of Cgs
 XC1N TANKP gn cap_cmim w=32.6u l=32.6u
 XC2N gn VSS cap_cmim w=8.9u l=8.9u
-XRGP VBIAS gp VSS rppd w=1u l=76u b=0          ; 20 kohm, 24 kohm seen at the tank
-XRGN VBIAS gn VSS rppd w=1u l=76u b=0
+XRGP VBIAS gp VSS rppd w=1u l=18.05u b=3       ; 20 kohm (76 um in four stripes), 24 kohm seen at the tank
+XRGN VBIAS gn VSS rppd w=1u l=18.05u b=3
 
 * Varactors, inversion mode, source and drain on VTUNE
 XCCP TANKP vgp cap_cmim w=57.7u l=57.7u        ; 5 pF coupling, five times the largest varactor C
 XCCN TANKN vgn cap_cmim w=57.7u l=57.7u
 XVP VTUNE vgp VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd=100u   ; 1.0 to 0.17 pF
 XVN VTUNE vgn VTUNE VSS sg13_lv_nmos w=84u l=1u ng=42 as=16.6p ad=16p ps=105u pd=100u
-* 1.2 Mohm with 6 pF at the gate puts VBIAS and its own noise well below 1 MHz
-XRVP VBIAS vgp VSS rppd w=0.5u l=2310u b=0
-XRVN VBIAS vgn VSS rppd w=0.5u l=2310u b=0
+* 1.2 Mohm with 6 pF at the gate puts VBIAS and its own noise well below 1 MHz.
+* Drawn as 44 stripes of 51.79 um, the same 2310 um once the bends are counted.
+XRVP VBIAS vgp VSS rppd w=0.5u l=51.79u b=43
+XRVN VBIAS vgn VSS rppd w=0.5u l=51.79u b=43
 
 * Varactor gate bypass, on while SETTLE is high
 * The growing swing pulls the varactor gates off VBIAS, and through 1.2 Mohm they would take
@@ -63,10 +64,4 @@ XU2D TANKP TANKN B2 bias2 VSS lirano_core_unit
 XCFP TANKP VSS cap_cmim w=39.8u l=39.8u         ; 2.38 pF, puts code 0 at 1.1 V near 2.65 GHz (tt)
 XCFN TANKN VSS cap_cmim w=39.8u l=39.8u
 
-* Wire load estimates
-CWTP TANKP VSS 20f
-CWTN TANKN VSS 20f
-CWT TAIL VSS 15f
-CWGP gp VSS 5f
-CWGN gn VSS 5f
 .ends lirano_core
