@@ -8,12 +8,12 @@ all: build signoff
 
 include mk/*.mk
 
-build: seq
+build: seq layout
 
 signoff: build
 	signoff run signoff/lirano.toml
 
-test: build test-isf
+test: build test-isf check-layout
 	signoff run signoff/lirano.toml
 	@echo "Open items in signoff/pending:"; cat signoff/pending
 
