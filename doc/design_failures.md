@@ -98,3 +98,36 @@ the macro only has during wake. The bench now runs awake from the start, with SE
 as long after READY: the operating point holds the settled filter charge, a 0.2 pC kick starts the tank
 near its final swing, and the frequency is read from 20 to 45 ns. No figure of the old bench with the new
 filter was kept.
+
+## Core layout: guard ring corners gave contact bars
+
+The first guard ring was four overlapping tie rectangles, each with its own contact array. At the corners
+the arrays overlapped and merged into bars, which DRC read as ContBar (CntB.a, CntB.b) and as Metal1 endcap
+errors (M1.c1). The ring now has one Activ, pSD and Metal1 frame with contacts kept off the corners
+(signoff run signoff/lirano_core.toml --only drc, 2026-12-25).
+
+## Core layout: pair dummies not dropped by LVS
+
+The end dummies first had their gate on VSS and both diffusions on TAIL. LVS counted them as a third
+device (3 in the layout, 2 in the schematic), since only devices with every terminal on one net are
+dropped. Each dummy's gate now goes to its outer strip, so gate, source and drain are all on TAIL
+(signoff run on a test cell with the pair alone, 2026-12-25).
+
+## Core layout: top plate enclosure of the TopVia2 arrays
+
+The TopVia2 arrays on the wing caps assumed the top plate was inset 0.09 um from the MIM, as it is on the
+9 um unit cap. The PCell insets it by 0.37 to 0.55 um on the larger caps, so TV2.c failed on them. The
+script now reads the plate from the PCell it placed (signoff run --only drc, 2026-12-25).
+
+## Core layout: bypass gate pad on the VBIAS strip
+
+The gate pad of each bypass PMOS was first placed on the VBIAS side of its gate, where its Metal1 merged
+with the source strip. DRC passed, and LVS found settleb shorted to VBIAS. The pad is now on the other
+side, over the end of the vgp strip (signoff run --only lvs, 2026-12-25).
+
+## Core layout: bank units named by coordinates
+
+The seven bank units are identical, so LVS matched them in any order and the extraction named their inner
+nets by coordinates. Only xu0_na and xu0_nb, unique by their bit, kept their names, and the tune and top
+testbenches probe xu2a_na. A label with the schematic's name on each unit's na and nb band lets the
+match tell them apart (signoff extract signoff/lirano_core.toml, 2026-12-25).

@@ -1,0 +1,82 @@
+# Core layout
+
+The core (lirano_core) is drawn by layout/lirano_core.py, which places the kit's PCells (sg13_lv_nmos and
+sg13_lv_pmos, cap_cmim, rppd, ntap1) made in KLayout and adds the wiring with gdstk. `make layout` writes
+build/gds/lirano_core.gds, which is built and never committed. The device sizes sit in one table (SIZES) at
+the top of the script, so a width change in cells/lirano_core.spice is followed by one edit there.
+
+![Core layout](img/core_layout.png)
+
+The picture is made by layout/plot_core.py from the layout of commit 02e1b45 (`$PYTHON_EXE layout/plot_core.py`,
+2026-12-25). The cell is 184 um by 238 um (43792 um2).
+
+## Floorplan
+
+The layout is mirrored about the vertical centre line. TANKP devices are on the left, TANKN devices on the
+right.
+
+| Region | Contents |
+|---|---|
+| bottom centre | cross-coupled pair in one row, guard ring, TAIL on Metal2 below it |
+| centre column | seven bank units stacked on the centre line, then the three bank bias drivers |
+| above the drivers | varactors, three rows of 14 fingers a side |
+| top centre | varactor bias resistors (RV), the SETTLE inverter and the two bypass PMOS |
+| wings, bottom to top | divider cap C1 (with C2 and RG outboard), centring cap CF, coupling cap CC |
+| top edge | port bars VBIAS and VTUNE (Metal4), VDD (Metal5); B0 to B2 and SETTLE on Metal3 |
+| bottom edge | VSS bar (Metal3), joined to the guard ring and the wing VSS rails |
+
+The tank nodes run on two TopMetal2 buses, 9 um wide, from the pair's drains up over the unit caps, with
+straps of the same metal out to the wing caps. Each cap's top plate (TopMetal1) is the tank side and is
+reached through a TopVia2 array, so the tank never goes below TopMetal1 except at the two drain stacks.
+
+Every port has a label on its metal in the top cell (text type 25). The bank's inner nets also carry labels
+(xu2a/na and so on). The seven units are identical, so without them the extraction cannot tell the units
+apart and names their nets by coordinates. With them, the extracted netlist keeps xu2a_na, which the tune
+and top testbenches probe.
+
+## Matching
+
+The pair is one row of 66 fingers of 10 um. The 64 active fingers are grouped in pairs that share a drain
+strip, and the pairs follow the pattern ABBA along the row, so both devices have the same centroid and see
+the same gradient. One dummy finger sits at each end, with gate, source and drain all on TAIL, so the end
+fingers of M1 and M2 have the same neighbours as the inner ones. M1's gates join on a rail above the row
+and M2's on a second rail above it. A p+ guard ring with contacts all round encloses the pair.
+
+The wing caps of the two sides are mirror images. The divider of each gate sits on the opposite side from
+the device it drives (C1P, whose top plate is TANKN, is in the right wing and feeds M1 on the left), so
+both gate nets run the width of the pair on their rails and leave it with the same length of Metal2.
+
+The bank units are each symmetric about the centre line (CP left, switch in the middle, CN right), and the
+order in the column is U2A, U1A, U2B, U0, U2C, U1B, U2D. The bit-0 unit is in the middle and each higher bit
+is spread symmetrically about it, so a vertical gradient moves every code by the same fraction.
+
+The resistors are bent in the PCell, and the schematic gives the same l and b: RV as 44 stripes of 51.79 um,
+RG and the unit resistors as four stripes (18.05 um and 8.955 um). The model's effective length,
+(b + 1) l plus about 0.73 um a bend for the 0.5 um resistors and 1.27 um for the 1 um ones, comes to the
+original 2310 um, 76 um and 38 um within 0.01%.
+
+## Tank capacitance per side
+
+The figures are for code 4 and VTUNE 0.6 V at tt. The MIM values come from the kit's model at the drawn
+sizes (1.5 fF/um2 and 0.04 fF/um). The device figures come from a small-signal run of the schematic
+devices at their running bias (ngspice AC at 2.4 GHz, dev deck, not kept). The wiring is the total that the
+extraction puts on TANKP (signoff run signoff/lirano_core.toml, CELL.wiring_fF 1107 fF for all nets).
+
+| Part | fF | Note |
+|---|---|---|
+| centring cap CF | 2382 | fixed |
+| bank, code 4 | 534 | four units on (123 each), three off (14 each) |
+| varactor with its coupling cap | 642 | 5.0 pF CC in series with the varactor at VTUNE 0.6 V |
+| divider | 356 | C1 (1.60 pF) into C2 and the other device's gate |
+| pair | 180 | drain junctions and gate-drain overlap of one device |
+| wiring | 94 | 45 fF of it to TAIL, between the drain and source bands of the pair |
+| total | 4188 | about 2.46 GHz with the 1 nH half of the inductor |
+
+The largest wiring term is the pair's own Metal2: the drain and source bands cross the same fingers. The
+estimate in the schematic was 20 fF a side.
+
+## Checks
+
+The core has its own configuration, signoff/lirano_core.toml (DRC, LVS, extraction and row
+core_oscillates). `make check-layout` runs tools/layout_rules.py on the GDS, which measures the latch-up
+tie distance (LU.b, 20 um) and the wide-metal spacing rules itself, and its tests.
