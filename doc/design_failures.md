@@ -109,8 +109,8 @@ errors (M1.c1). The ring now has one Activ, pSD and Metal1 frame with contacts k
 ## Core layout: pair dummies not dropped by LVS
 
 The end dummies first had their gate on VSS and both diffusions on TAIL. LVS counted them as a third
-device (3 in the layout, 2 in the schematic), since only devices with every terminal on one net are
-dropped. Each dummy's gate now goes to its outer strip, so gate, source and drain are all on TAIL
+device (3 in the layout, 2 in the schematic). With the gate on the same net as source and drain the
+dummies were dropped. Each dummy's gate now goes to its outer strip, so gate, source and drain are all on TAIL
 (signoff run on a test cell with the pair alone, 2026-12-25).
 
 ## Core layout: top plate enclosure of the TopVia2 arrays
