@@ -437,10 +437,10 @@ def draw_varactors(y_start, rows):
 
 
 # Wing: the tank-side caps of one half, top plates on that half's tank node
-WING = {"c1": (0.0, 32.6), "cf": (38.0, 39.8), "cc": (84.0, 57.7)}
+WING = {"c1": (0.0, SIZES["c1"]), "cf": (38.0, SIZES["cf"]), "cc": (84.0, SIZES["cc"])}
 
 
-def draw_wing(side, y_rv):
+def draw_wing(side, y_var, y_rv):
     def box(x_inner, y, size):
         x0 = x_inner if side > 0 else -x_inner - size
         return cap(size, x0, y)
@@ -485,8 +485,9 @@ def draw_wing(side, y_rv):
     metal(M1, side * 20.18, -14.0, side * 20.98, -4.2)
 
     # varactor gate node: coupling cap bottom plate, varactor gate rails, bias resistor, bypass
-    stack(side * 24.8, 124.0, side * 26.4, 142.0, M1, M5)
-    metal(M3, side * 25.2, 124.0, side * 26.0, 202.0)
+    y_top = y_rv + SIZES["rv"]["l"] + 1.0
+    stack(side * 24.8, y_var - 2.0, side * 26.4, y_rv, M1, M5)
+    metal(M3, side * 25.2, y_var - 2.0, side * 26.0, y_top + 7.3)
     rv = SIZES["rv"]
     span = rv["b"] * (rv["w"] + 0.18) + rv["w"]
     x_rv = -31.3 if side < 0 else 31.3 - span
@@ -495,7 +496,7 @@ def draw_wing(side, y_rv):
     metal(M1, min(node[0] - 0.15, side * 24.8), node[1] - 0.15, max(node[0] + 0.15, side * 24.8),
           node[1] + 0.15)
     metal(M1, min(bias[0], 0.0) - 0.15, bias[1] - 0.15, max(bias[0], 0.0) + 0.15, bias[1] + 0.15)
-    return y_rv + rv["l"] + 1.0
+    return y_top
 
 
 def draw_settle(y):
@@ -545,11 +546,13 @@ def main():
     draw_pair()
     y = draw_bank(18.0, 12.0)
     y = draw_drivers(y + 3.0)
-    y = draw_varactors(y + 3.0, 3)
-    y_rv = 142.0
+    y_var = y + 3.0
+    y_rv = draw_varactors(y_var, 3) + 2.5
     for side in (-1, 1):
-        y_top = draw_wing(side, y_rv)
-    draw_settle(y_top + 3.0)
+        y_top = draw_wing(side, y_var, y_rv)
+    y_end = draw_settle(y_top + 3.0)
+    if y_end > VBIAS_Y - 1.0:
+        raise SystemExit(f"the core's devices reach y = {y_end:.1f} um, into the port bars")
 
     # trunks
     for name, x in TRUNK_X.items():
