@@ -14,7 +14,7 @@ PCELLS = os.path.join(OUT, "pcells")
 SIZES = {
     "pair": dict(w=10.0, l=0.13, fingers=32),            # per device, 10 um fingers
     "switch": dict(w=5.0, l=0.13, fingers=6),
-    "varactor": dict(w=2.0, l=1.0, fingers=21, rows=2),  # 42 fingers a side in two rows
+    "varactor": dict(w=2.0, l=1.0, fingers=14, rows=3),  # 42 fingers a side in three rows
     "small_n": dict(w=0.5, l=0.13),
     "small_p": dict(w=1.0, l=0.13),
     "bypass_p": dict(w=2.0, l=0.13),
@@ -406,9 +406,9 @@ def draw_drivers(y_start):
     return y_start + 18.0
 
 
-def draw_varactors(y_start, rows):
+def draw_varactors(y_start):
     size = SIZES["varactor"]
-    fingers = size["fingers"] * size["rows"] // rows
+    fingers, rows = size["fingers"], size["rows"]
     pitch = size["l"] + 0.38
     width = fingers * pitch + 0.3
     cell = mos("nmos", size["w"], size["l"], fingers)
@@ -547,7 +547,7 @@ def main():
     y = draw_bank(18.0, 12.0)
     y = draw_drivers(y + 3.0)
     y_var = y + 3.0
-    y_rv = draw_varactors(y_var, 3) + 2.5
+    y_rv = draw_varactors(y_var) + 2.5
     for side in (-1, 1):
         y_top = draw_wing(side, y_var, y_rv)
     y_end = draw_settle(y_top + 3.0)
