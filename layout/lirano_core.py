@@ -383,7 +383,7 @@ def inverter(x, y, wn, wp, vss_x, source_to_ntap):
     metal(M1, right - 0.105, yp, right + 0.105, yp + wp + 0.75)
     metal(M1, right - 0.105, yp + wp + 0.45, x + 4.0, yp + wp + 0.75)
     ntap(x + 1.6, yp - 0.3)
-    rect(NWELL, x - 0.6, yp - 0.6, x + 3.0, yp + wp + 0.31 + (0.5 if wp < 1 else 0.0))
+    rect(NWELL, x - 0.6, yp - 0.6, x + 3.0, yp + max(wp, 1.0) + 0.31)
     if source_to_ntap:
         metal(M1, x + 1.68, yp + 0.6, x + 2.52, yp + wp + 0.75)
     return (x - 0.2, yg), (left, y_out), (x + 3.8, yp + wp + 0.6)
