@@ -458,26 +458,28 @@ def draw_wing(side, y_var, y_rv):
     y_rail = 11.6 if side < 0 else 10.8
     metal(M2, side * 19.98, y_rail - 0.4, side * 25.2, y_rail + 0.4)
     stack(side * 25.2, y_rail - 0.8, side * 26.4, y_rail + 0.8, M2, M5)
-    c2 = box(66.1, 0.0, SIZES["c2"])
-    stack(side * 61.4, 2.0, side * 63.2, 4.0, M1, TM1)
-    metal(M5, side * 60.2, 2.0, side * 61.4, 4.0)
-    metal(TM1, side * 63.2, 2.0, side * 66.5, 4.0)
+    edge = 27.0 + SIZES["c1"] + 0.6
+    x_c2 = edge + 5.9
+    box(x_c2, 0.0, SIZES["c2"])
+    stack(side * (edge + 1.2), 2.0, side * (edge + 3.0), 4.0, M1, TM1)
+    metal(M5, side * edge, 2.0, side * (edge + 1.2), 4.0)
+    metal(TM1, side * (edge + 3.0), 2.0, side * (x_c2 + 0.4), 4.0)
     rg = SIZES["rg"]
     span = rg["b"] * (rg["w"] + 0.18) + rg["w"]
     x_rg = -74.5 if side < 0 else 74.5 - span
     first, last = rppd(rg, x_rg, 14.0)
     node, bias = (last, first) if side < 0 else (first, last)
     metal(M1, node[0] - 0.2, 2.8, node[0] + 0.2, node[1] + 0.15)
-    metal(M1, min(node[0] - 0.2, side * 62.0), 2.8, max(node[0] + 0.2, side * 62.0), 3.2)
+    metal(M1, min(node[0] - 0.2, side * (edge + 1.8)), 2.8, max(node[0] + 0.2, side * (edge + 1.8)), 3.2)
     metal(M1, min(bias[0], side * 79.6), bias[1] - 0.15, max(bias[0], side * 79.6), bias[1] + 0.15)
     via_up(side * 79.6, bias[1], M1, M3)
     metal(M3, side * 79.2, bias[1] - 0.2, side * 80.0, VBIAS_Y + 1.5)
 
     # grounded plates to the wing's VSS rail
-    for name, y in (("cf", 40.0),):
-        metal(M5, side * 67.4, y, side * 92.0, y + 2.0)
-        stack(side * 90.0, y, side * 92.0, y + 2.0, M4, M5)
-    metal(M5, side * 75.6, 0.0, side * 92.0, 2.0)
+    y = WING["cf"][0] + 2.0
+    metal(M5, side * (27.0 + SIZES["cf"] + 0.6), y, side * 92.0, y + 2.0)
+    stack(side * 90.0, y, side * 92.0, y + 2.0, M4, M5)
+    metal(M5, side * (x_c2 + SIZES["c2"] + 0.6), 0.0, side * 92.0, 2.0)
     stack(side * 90.0, 0.0, side * 92.0, 2.0, M4, M5)
     metal(M4, side * 90.0, -14.0, side * 92.0, 42.0)
     stack(side * 90.0, -14.0, side * 92.0, -12.0, M3, M4)
