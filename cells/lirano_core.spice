@@ -61,7 +61,10 @@ XU2C TANKP TANKN B2 bias2 VSS lirano_core_unit
 XU2D TANKP TANKN B2 bias2 VSS lirano_core_unit
 
 * Centring cap
-XCFP TANKP VSS cap_cmim w=39.8u l=39.8u         ; 2.38 pF, puts code 0 at 1.1 V near 2.65 GHz (tt)
-XCFN TANKN VSS cap_cmim w=39.8u l=39.8u
+* 2.10 pF. Extracted, the drawn core has about 310 fF a side more than the schematic with its wire
+* estimates at code 0 and 1.1 V (wiring, the varactor and divider nodes, the off units), so the
+* centring cap gives up 280 fF to keep the band centred.
+XCFP TANKP VSS cap_cmim w=37.4u l=37.4u
+XCFN TANKN VSS cap_cmim w=37.4u l=37.4u
 
 .ends lirano_core
