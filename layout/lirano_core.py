@@ -36,6 +36,8 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 VIA_RULE = {1: (0.19, 0.29, 0.05, 0.05), 2: (0.19, 0.29, 0.05, 0.05), 3: (0.19, 0.29, 0.05, 0.05),
             4: (0.19, 0.29, 0.05, 0.05), 5: (0.42, 0.42, 0.1, 0.42), 6: (0.9, 1.06, 0.5, 0.5)}
 TEXTTYPE = 25
+# port bars along the top edge
+VBIAS_Y, VTUNE_Y, VDD_Y, PORT_Y = 212.0, 216.0, 220.0, 224.0
 M1, M2, M3, M4, M5, TM1, TM2 = 1, 2, 3, 4, 5, 6, 7
 
 top = gdstk.Cell("lirano_core")
@@ -503,7 +505,7 @@ def draw_wing(side, y_var, y_rv):
 
 def draw_settle(y):
     # settle inverter: SETTLE in, settleb out
-    pad, out, _ = inverter(-9.0, y, SIZES["small_n"]["w"], SIZES["small_p"]["w"], VSS_X * -1, True)
+    pad, out, _ = inverter(-9.0, y, SIZES["small_n"]["w"], SIZES["small_p"]["w"], -VSS_X, True)
     metal(M2, -10.7, pad[1] - 0.15, pad[0] + 0.15, pad[1] + 0.15)
     via_up(-10.5, pad[1], M2, M3)
     metal(M3, -10.7, pad[1] - 0.2, -10.3, PORT_Y)
@@ -539,12 +541,7 @@ def draw_settle(y):
     return y + 10.0
 
 
-VBIAS_Y, VTUNE_Y, VDD_Y, PORT_Y = 0.0, 0.0, 0.0, 0.0
-
-
 def main():
-    global VBIAS_Y, VTUNE_Y, VDD_Y, PORT_Y
-    VBIAS_Y, VTUNE_Y, VDD_Y, PORT_Y = 212.0, 216.0, 220.0, 224.0
     draw_pair()
     y = draw_bank(18.0, 12.0)
     y = draw_drivers(y + 3.0)

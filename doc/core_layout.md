@@ -60,20 +60,28 @@ original 2310 um, 76 um and 38 um within 0.01%.
 The figures are for code 4 and VTUNE 0.6 V at tt. The MIM values come from the kit's model at the drawn
 sizes (1.5 fF/um2 and 0.04 fF/um). The device figures come from a small-signal run of the schematic
 devices at their running bias (ngspice AC at 2.4 GHz, dev deck, not kept). The wiring is the total that the
-extraction puts on TANKP (signoff run signoff/lirano_core.toml, CELL.wiring_fF 1107 fF for all nets).
+extraction puts on TANKP (signoff run signoff/lirano_core.toml, CELL.wiring_fF about 1100 fF for all nets).
 
 | Part | fF | Note |
 |---|---|---|
-| centring cap CF | 2382 | fixed |
+| centring cap CF | 2104 | fixed, 37.4 um square |
 | bank, code 4 | 534 | four units on (123 each), three off (14 each) |
 | varactor with its coupling cap | 642 | 5.0 pF CC in series with the varactor at VTUNE 0.6 V |
 | divider | 356 | C1 (1.60 pF) into C2 and the other device's gate |
 | pair | 180 | drain junctions and gate-drain overlap of one device |
 | wiring | 94 | 45 fF of it to TAIL, between the drain and source bands of the pair |
-| total | 4188 | about 2.46 GHz with the 1 nH half of the inductor |
+| total | 3910 | |
+
+The table leaves out the buffer and detector inputs on the tank and the pair at full swing. Before the
+centring cap was reduced (2382 fF), the tune testbench measured 2.318 GHz at this code and tune
+(`signoff sim signoff/lirano.toml tune --corner tt`, extracted core, 2026-12-25), which is 4.71 pF a side
+with the 1 nH half of the inductor against 4.47 pF in the table at that time.
 
 The largest wiring term is the pair's own Metal2: the drain and source bands cross the same fingers. The
-estimate in the schematic was 20 fF a side.
+schematic's estimate was 20 fF a side. Extraction also loads the nodes behind the tank: about 80 fF on each
+varactor gate (mostly the coupling cap's bottom plate), 38 fF on each divider node and 12 fF on each bank
+switch node. Together they lowered the band by 2.0% at its low end and 4.1% at its high end (tune testbench
+at tt), which the centring cap, 2.38 pF in the schematic before, now makes up for.
 
 ## Checks
 
