@@ -131,3 +131,15 @@ The seven bank units are identical, so LVS matched them in any order and the ext
 nets by coordinates. Only xu0_na and xu0_nb, unique by their bit, kept their names, and the tune and top
 testbenches probe xu2a_na. A label with the schematic's name on each unit's na and nb band lets the
 match tell them apart (signoff extract signoff/lirano_core.toml, 2026-12-25).
+
+## Band lower after extraction
+
+With the extracted core, the tune testbench at tt gave 2.193 to 2.546 GHz against 2.238 to 2.655 GHz on
+the schematic with its wire estimates, 2.0% lower at the low end and 4.1% at the high end
+(`signoff sim signoff/lirano.toml tune --corner tt`, 2026-12-25). Scaled to slow, the high end would have
+been near 2.458 GHz, under the 2.4835 GHz that the specification requires. Extraction puts about 94 fF of
+wiring on each tank node (45 fF of it to TAIL in the pair's Metal2 bands), 80 fF on each varactor gate, 38 fF
+on each divider node and 12 fF on each bank switch node, and the nodes behind the tank count most at the
+high end, where the varactor and the bank are smallest. The centring cap went from 2.38 pF to 2.10 pF
+(39.8 um to 37.4 um), which put the high end at slow back to 2.561 GHz and the low end at 2.185 GHz
+(`signoff sim signoff/lirano.toml tune --corner slow`, 2026-12-25).
