@@ -7,7 +7,7 @@ the top of the script, so a width change in cells/lirano_core.spice is followed 
 
 ![Core layout](img/core_layout.png)
 
-The picture is made by layout/plot_core.py from the layout of commit 02e1b45 (`$PYTHON_EXE layout/plot_core.py`,
+The picture is made by layout/plot_core.py from the layout of commit 46f908d (`$PYTHON_EXE layout/plot_core.py`,
 2026-12-25). The cell is 184 um by 238 um (43792 um2).
 
 ## Floorplan
