@@ -83,6 +83,21 @@ varactor gate (mostly the coupling cap's bottom plate), 38 fF on each divider no
 switch node. Together they lowered the band by 2.0% at its low end and 4.1% at its high end (tune testbench
 at tt), which the centring cap, 2.38 pF in the schematic before, now makes up for.
 
+## Tuning of the extracted core
+
+The tune testbench of signoff/lirano.toml simulates the extracted core with the schematic inductor, tail,
+buffers and detector (`signoff sim signoff/lirano.toml tune --corner X`, one corner a run, commit b6c59ff,
+2026-12-25). The schematic figures are those of the README, with the wire estimates.
+
+| Figure | tt | slow | fast | Schematic tt, slow, fast |
+|---|---|---|---|---|
+| lowest frequency (GHz) | 2.2555 | 2.1851 | 2.3348 | 2.2384, 2.1637, 2.3219 |
+| highest frequency (GHz) | 2.6439 | 2.5609 | 2.7375 | 2.6545, 2.5619, 2.7585 |
+| smallest code overlap (%) | 6.31 | 5.80 | 6.88 | 6.51, 5.94, 7.15 |
+| largest code step (%) | 1.28 | 1.35 | 1.15 | 1.40, 1.47, 1.28 |
+| smallest tune span (%) | 7.20 | 6.63 | 7.79 | 7.49, 6.84, 8.15 |
+| largest device voltage (V) | 1.408 | 1.272 | 1.539 | 1.401, 1.264, 1.534 |
+
 ## Checks
 
 The core has its own configuration, signoff/lirano_core.toml (DRC, LVS, extraction and row
