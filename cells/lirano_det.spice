@@ -41,6 +41,9 @@ XCR ref VSS cap_cmim w=8u l=8u
 * Sleep discharge
 XDH hold wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDR ref wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The follower gates would otherwise hold their bias for about 40 ns through the divider after
+* WAKE falls, with the followers still conducting from VDD into the clamped hold and ref nodes.
+XDV vdet wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Comparator arming
 * The comparator may first decide on the falling CLKD edge after a high phase, never

@@ -56,9 +56,11 @@ XHN hn gm VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.
 XHNC hc gc hn VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u             ; cascoded as XMREF is
 XHNE hp boost hc VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XHP hp hp VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u          ; 0.5 um: settles in 2 ns and keeps the ratio within a few %
-XHM hm hp VDD VDD sg13_lv_pmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u     ; 500 uA
+XHM gtail hp hsw VDD sg13_lv_pmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u   ; 500 uA
 XHOF hp boost VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; turns the source off within 100 ps
-XHMS hm boostdb gtail VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+* The source's switch sits at the supply end. At the drain end it left the drain of XHM floating
+* when the boost began, and the falling hp pulled it 0.4 V below ground (1.61 V across XHM at tt).
+XHMS hsw boostdb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XHDE gtail boostd hx VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     ; in the drain, where its drop costs no accuracy
 XHDC hx gc hd VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u         ; five times XMRC
 XHD hd gtail hs VSS sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u          ; five times XMREF
@@ -66,10 +68,10 @@ XHDS hs boostd VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.
 
 * Keepers
 * A switch on the mirror gate left at zero gate bias leaks about 10 nA at fast, 85 C,
-* which is 20 mV across the filter. Off, XHDE and XHMS see their far side pulled to VDD
-* and VSS, so their gates are reverse biased, and XHDS cuts the path below XHDE.
+* which is 20 mV across the filter. Off, XHDE sees its far side pulled to VDD, so its gate is
+* reverse biased, and XHDS cuts the path below it. On the source side XHMS and XHM are both off
+* in series, and their shared node settles below VDD, which reverse biases the gate of XHM.
 XKX hx boostd VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XKM hm boostdb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Gate filter, bypassed in the bypass phase
 * The corner sits near 16 kHz (2 Mohm, 5 pF), so the mirror's and the resistor's own noise are

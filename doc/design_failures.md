@@ -209,3 +209,48 @@ gate drives en directly. With an inverter after that gate the first OUTN pulse a
 period, and without it 45.1%, while en now settles 108 to 130 ps ahead of the next rising edge at slow in
 the dev deck. The narrow first pulses at slow therefore do not come from the enable's timing, and their
 cause is still open.
+
+## Core layout: guard ring corners gave contact bars
+
+The first guard ring was four overlapping tie rectangles, each with its own contact array. At the corners
+the arrays overlapped and merged into bars, which DRC read as ContBar (CntB.a, CntB.b) and as Metal1 endcap
+errors (M1.c1). The ring now has one Activ, pSD and Metal1 frame with contacts kept off the corners
+(signoff run signoff/lirano_core.toml --only drc, 2026-12-25).
+
+## Core layout: pair dummies not dropped by LVS
+
+The end dummies first had their gate on VSS and both diffusions on TAIL. LVS counted them as a third
+device (3 in the layout, 2 in the schematic). With the gate on the same net as source and drain the
+dummies were dropped. Each dummy's gate now goes to its outer strip, so gate, source and drain are all on TAIL
+(signoff run on a test cell with the pair alone, 2026-12-25).
+
+## Core layout: top plate enclosure of the TopVia2 arrays
+
+The TopVia2 arrays on the wing caps assumed the top plate was inset 0.09 um from the MIM, as it is on the
+9 um unit cap. The PCell insets it by 0.37 to 0.55 um on the larger caps, so TV2.c failed on them. The
+script now reads the plate from the PCell it placed (signoff run --only drc, 2026-12-25).
+
+## Core layout: bypass gate pad on the VBIAS strip
+
+The gate pad of each bypass PMOS was first placed on the VBIAS side of its gate, where its Metal1 merged
+with the source strip. DRC passed, and LVS found settleb shorted to VBIAS. The pad is now on the other
+side, over the end of the vgp strip (signoff run --only lvs, 2026-12-25).
+
+## Core layout: bank units named by coordinates
+
+The seven bank units are identical, so LVS matched them in any order and the extraction named their inner
+nets by coordinates. Only xu0_na and xu0_nb, unique by their bit, kept their names, and the tune and top
+testbenches probe xu2a_na. A label with the schematic's name on each unit's na and nb band lets the
+match tell them apart (signoff extract signoff/lirano_core.toml, 2026-12-25).
+
+## Band lower after extraction
+
+With the extracted core, the tune testbench at tt gave 2.193 to 2.546 GHz against 2.238 to 2.655 GHz on
+the schematic with its wire estimates, 2.0% lower at the low end and 4.1% at the high end
+(`signoff sim signoff/lirano.toml tune --corner tt`, 2026-12-25). Scaled to slow, the high end would have
+been near 2.458 GHz, under the 2.4835 GHz that the specification requires. Extraction puts about 94 fF of
+wiring on each tank node (45 fF of it to TAIL in the pair's Metal2 bands), 80 fF on each varactor gate, 38 fF
+on each divider node and 12 fF on each bank switch node, and the nodes behind the tank count most at the
+high end, where the varactor and the bank are smallest. The centring cap went from 2.38 pF to 2.10 pF
+(39.8 um to 37.4 um), which put the high end at slow back to 2.561 GHz and the low end at 2.185 GHz
+(`signoff sim signoff/lirano.toml tune --corner slow`, 2026-12-25).
