@@ -1,16 +1,5 @@
 * lirano_core: ESCO pair, gate dividers, switched bank and varactors
 
-* Bank unit: one differential step of about 0.12 pF a side.
-* The switch nodes idle at VBIAS when off (junctions reverse biased, small
-* swing across the off device) and at ground when on (full gate drive).
-.subckt lirano_core_unit TANKP TANKN BIT BIAS VSS
-XCP TANKP na cap_cmim w=9u l=9u                 ; 0.123 pF, one code step
-XCN TANKN nb cap_cmim w=9u l=9u
-XSW na BIT nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u   ; 26 ohm at 1.08 V, unit Q near 40
-XRA na BIAS VSS rppd w=0.5u l=8.955u b=3         ; 20 kohm (38 um in four stripes), well above the 4 kohm of the off node
-XRB nb BIAS VSS rppd w=0.5u l=8.955u b=3
-.ends lirano_core_unit
-
 .subckt lirano_core VDD VSS TANKP TANKN TAIL VBIAS VTUNE B2 B1 B0 SETTLE
 
 * Cross-coupled pair
@@ -54,14 +43,45 @@ XBI1N bias1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XBI2P bias2 B2 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XBI2N bias2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Binary bank, units repeated
-XU0 TANKP TANKN B0 bias0 VSS lirano_core_unit
-XU1A TANKP TANKN B1 bias1 VSS lirano_core_unit
-XU1B TANKP TANKN B1 bias1 VSS lirano_core_unit
-XU2A TANKP TANKN B2 bias2 VSS lirano_core_unit
-XU2B TANKP TANKN B2 bias2 VSS lirano_core_unit
-XU2C TANKP TANKN B2 bias2 VSS lirano_core_unit
-XU2D TANKP TANKN B2 bias2 VSS lirano_core_unit
+* Binary bank, one differential unit of about 0.12 pF a side each
+* The switch nodes idle at VBIAS when off (junctions reverse biased, small swing across the off
+* device) and at ground when on (full gate drive). The units are written out flat, so their inner
+* nets carry the same names in the schematic and in the extracted layout.
+XU0CP TANKP xu0_na cap_cmim w=9u l=9u                 ; 0.123 pF, one code step
+XU0CN TANKN xu0_nb cap_cmim w=9u l=9u
+XU0SW xu0_na B0 xu0_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u   ; 26 ohm at 1.08 V, unit Q near 40
+XU0RA xu0_na bias0 VSS rppd w=0.5u l=8.955u b=3         ; 20 kohm (38 um in four stripes), well above the 4 kohm of the off node
+XU0RB xu0_nb bias0 VSS rppd w=0.5u l=8.955u b=3
+XU1ACP TANKP xu1a_na cap_cmim w=9u l=9u
+XU1ACN TANKN xu1a_nb cap_cmim w=9u l=9u
+XU1ASW xu1a_na B1 xu1a_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+XU1ARA xu1a_na bias1 VSS rppd w=0.5u l=8.955u b=3
+XU1ARB xu1a_nb bias1 VSS rppd w=0.5u l=8.955u b=3
+XU1BCP TANKP xu1b_na cap_cmim w=9u l=9u
+XU1BCN TANKN xu1b_nb cap_cmim w=9u l=9u
+XU1BSW xu1b_na B1 xu1b_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+XU1BRA xu1b_na bias1 VSS rppd w=0.5u l=8.955u b=3
+XU1BRB xu1b_nb bias1 VSS rppd w=0.5u l=8.955u b=3
+XU2ACP TANKP xu2a_na cap_cmim w=9u l=9u
+XU2ACN TANKN xu2a_nb cap_cmim w=9u l=9u
+XU2ASW xu2a_na B2 xu2a_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+XU2ARA xu2a_na bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2ARB xu2a_nb bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2BCP TANKP xu2b_na cap_cmim w=9u l=9u
+XU2BCN TANKN xu2b_nb cap_cmim w=9u l=9u
+XU2BSW xu2b_na B2 xu2b_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+XU2BRA xu2b_na bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2BRB xu2b_nb bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2CCP TANKP xu2c_na cap_cmim w=9u l=9u
+XU2CCN TANKN xu2c_nb cap_cmim w=9u l=9u
+XU2CSW xu2c_na B2 xu2c_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+XU2CRA xu2c_na bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2CRB xu2c_nb bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2DCP TANKP xu2d_na cap_cmim w=9u l=9u
+XU2DCN TANKN xu2d_nb cap_cmim w=9u l=9u
+XU2DSW xu2d_na B2 xu2d_nb VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+XU2DRA xu2d_na bias2 VSS rppd w=0.5u l=8.955u b=3
+XU2DRB xu2d_nb bias2 VSS rppd w=0.5u l=8.955u b=3
 
 * Centring cap
 * 2.10 pF. Extracted, the drawn core has about 310 fF a side more than the schematic with its wire

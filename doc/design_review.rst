@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed against the specification before design work started, and a second set of
 cases was raised later by reading the plan again. The table keeps each finding with its failing case,
-its severity, the fix and the test or run that covers it. Rows 1 to 9 are the first review, rows 10
-to 13 the second. A run that has not been made yet is marked as such.
+its severity, the fix and the test or run that covers it. Rows 1 to 9 are the first review and rows 10
+to 13 the second. Rows 14 to 23 come from a review of the design as built, which read the
+specification, the plan and the netlists, ran short benches at added corners, and covered the later
+changes to the plan (VBIAS 1.0 V, the 1:16 tail, the buffer's preamplifier, the detector's arming latch,
+preamplifier and replica tap, the gated CLKD, the tail filter and the varactor gate resistors). A run
+that has not been made yet is marked as such.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +204,25 @@ to 13 the second. A run that has not been made yet is marked as such.
        on a falling edge before the headers are cut.
      - Top-bench figures out_pulse_min_pct and out_peak_min_v, with project rows out_pulse_min and
        out_peak_min_tt, out_peak_min_slow and out_peak_min_fast at every corner
+   * - 21
+     - EN phase at slow. The wake count depends on where EN falls in the REFCLK period, and only one
+       phase was run per corner.
+     - low
+     - None needed if READY holds 250 ns at every phase. The sweep is a make target.
+     - `make wake-phase` (EN at 0.2, 1, 6, 11, 16, 21 and 24 ns after an edge, codes 4 and 7, slow),
+       recorded in the note on records
+   * - 22
+     - Time step. At tt the tank frequency read 2384.65 MHz at a 5 ps step, 2388.40 MHz at 2 ps and
+       2388.94 MHz at 1 ps, so the tune bench read about 0.18% low, too much under a 0.5%
+       model-agreement row.
+     - medium
+     - The tune bench runs at 2 ps, where halving the step moves the frequency by 0.023%, and reads
+       24 periods from 9 ns, which agrees with the old 20 to 45 ns window within 0.003%.
+     - `make step-study`, recorded in the note on records; tune bench at 2 ps
+   * - 23
+     - Crossings. The three sign-off corners do not reach fast and hot at low supply, slow and cold at
+       high supply, passives against transistors, or the sf and fs corners.
+     - medium
+     - Each block's shortest bench runs once at nine crossings, and each miss is mended or listed.
+     - `make crossings`, recorded in the note on records
+

@@ -82,7 +82,19 @@ layout.
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer views from source and runs `signoff run signoff/lirano.toml` |
-| `make test` | what CI runs: the builds, the ISF tool's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | what CI runs: the builds, the tests of our own tools, our layout-rule measurement, and `signoff run` on both configurations in signoff/, then prints signoff/pending |
+| `make layout` | draws the core into build/gds/lirano_core.gds |
+| `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
+
+One bench at one corner, while designing (the core is simulated extracted once `make layout` has run;
+`--schematic` takes its schematic instead):
+
+```
+make build
+signoff sim signoff/lirano.toml tune --corner slow -j 2
+signoff sim signoff/lirano.toml startup --corner slow --samples 30 -j 2
+signoff sim records/records.toml top --corner ff_1v32_85c_wcs -j 2
+```
 
 The project needs the sign-off command `signoff`, installed on this machine. It judges every figure
 against the specification's locked limits, and its last line is the verdict. Only SIGNOFF PASS is

@@ -254,3 +254,15 @@ on each divider node and 12 fF on each bank switch node, and the nodes behind th
 high end, where the varactor and the bank are smallest. The centring cap went from 2.38 pF to 2.10 pF
 (39.8 um to 37.4 um), which put the high end at slow back to 2.561 GHz and the low end at 2.185 GHz
 (`signoff sim signoff/lirano.toml tune --corner slow`, 2026-12-25).
+
+## Boost source driven below ground
+
+The first boost source had its switch (XHMS) between the drain of XHM and the mirror gate, with a
+keeper holding that drain at VSS while the boost was off. When the boost began, the switch could not
+pass the gate's 0 V, so the drain floated, and hp falling to turn XHM on pulled it about 0.4 V below
+ground through XHM's gate-drain capacitance. That put 1.61 V across XHM at tt, over the model card's
+1.6 V. The stress measurement found it once it covered every terminal pair of the tail's devices, where
+the older one looked only at the tail node and the cascode gate (signoff sim top at tt, 2026-12-25).
+The switch now sits at the supply end, so XHM's drain stays on the 5 pF gate net. In a tail-only deck
+at tt the switch node stays between 1.04 and 1.40 V, and the gate settles to 0.451 V within 30 ns of
+WAKE as before (dev tail deck at tt, not kept).
