@@ -185,3 +185,24 @@ def test_harness_junction_areas_are_in_square_metres():
         _, _, _, params = netlist.split_instance(line)
         for key in ("as", "ad"):
             assert 1e-14 < spice.si_value(params[key]) < 1e-9, line
+
+
+def test_fingers_drawn_both_ways_merge_into_one(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* lirano_core, extracted by Magic\n"
+                     ".subckt lirano_core TANKP TAIL G VSS\n"
+                     "X0 TANKP G TAIL VSS sg13_lv_nmos ad=1.9p pd=10u as=2p ps=11u w=10u l=0.13u\n"
+                     "X1 TAIL G TANKP VSS sg13_lv_nmos ad=2p pd=11u as=1.9p ps=10u w=10u l=0.13u\n"
+                     "C0 TANKP VSS 1.5f\n"
+                     ".ends\n.subckt lirano_ind A B\nL1 A B 1n\n.ends\n")
+    output = tmp_path / "merged.spice"
+    assert netlist.write_merged(str(cells), "lirano_core", str(output)) == (2, 1)
+    merged = netlist.read_subckts(str(output))
+    assert "c0 tankp vss 1.5f" in merged["lirano_core"].lines
+    assert merged["lirano_ind"].lines == ["l1 a b 1n"]
+    _, nodes, _, params = netlist.split_instance(merged["lirano_core"].lines[-1])
+    assert nodes == ["tail", "g", "tankp", "vss"]
+    assert params["ng"] == "2"
+    assert spice.si_value(params["w"]) == pytest.approx(20e-6)
+    assert spice.si_value(params["as"]) == pytest.approx(3.8e-12)
+    assert spice.si_value(params["pd"]) == pytest.approx(22e-6)

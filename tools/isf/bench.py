@@ -23,9 +23,9 @@ def estimate(setup, code):
 def figures(setup, estimates):
     values = {f"pn_code{e.code}_dbc": noise.dbc(e.total) for e in estimates}
     _, worst = noise.worst(values)
-    lines = [f"pnoise: ISF estimate from the {setup.source} netlist of lirano_core ({setup.netlist}); "
-             "charge kicks in transient and .noise at 16 bias points, since ngspice has no periodic "
-             "noise analysis",
+    lines = [f"pnoise: ISF estimate from the {setup.source} netlist of lirano_core ({setup.given_netlist}, "
+             f"{setup.fingers} MOS merged into {setup.devices_merged} where fingers were parallel); charge kicks "
+             "in transient and .noise at 16 bias points, since ngspice has no periodic noise analysis",
              f"pn_1mhz_dbc = {worst:.2f}"]
     lines += [f"{name} = {value:.2f}" for name, value in values.items()]
     for e in estimates:
@@ -46,7 +46,7 @@ def main(environ):
     estimates = [estimate(setup, code) for code in CODES]
     lines = figures(setup, estimates)
     with open(os.path.join(setup.folder, "pnoise.json"), "w") as handle:
-        json.dump({"corner": setup.corner, "netlist": setup.netlist, "source": setup.source,
+        json.dump({"corner": setup.corner, "netlist": setup.given_netlist, "source": setup.source,
                    "codes": [e.report() for e in estimates]}, handle, indent=1)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return lines, usage.ru_utime + usage.ru_stime, estimates

@@ -138,6 +138,7 @@ def merge_parallel(devices):
         if device.model not in MOS_MODELS:
             merged.append(device)
             continue
+        device = canonical(device)
         fixed = tuple(sorted((key, value) for key, value in device.params.items() if key not in ADDITIVE))
         key = (device.model, device.cell, tuple(device.nets), fixed)
         if key not in groups:
@@ -146,11 +147,50 @@ def merge_parallel(devices):
             continue
         target = groups[key]
         for name in ADDITIVE:
-            if name in device.params or name in target.params:
+            if name == "ng" or name in device.params or name in target.params:
                 total = (spice.si_value(target.params.get(name, "1" if name == "ng" else "0"))
                          + spice.si_value(device.params.get(name, "1" if name == "ng" else "0")))
                 target.params[name] = f"{total:.6g}"
     return merged
+
+
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+
+def canonical(device):
+    """The same MOS with source and drain in sorted order, since layout draws fingers both ways."""
+    drain, gate, source, bulk = device.nets
+    if drain <= source:
+        return device
+    params = {SWAPPED.get(key, key): value for key, value in device.params.items()}
+    return Device(device.name, device.model, [source, gate, drain, bulk], params, device.cell)
+
+
+def write_merged(path, cell, output):
+    """A copy of a netlist whose cell has its parallel MOS fingers merged, for faster transients."""
+    subckts = read_subckts(path)
+    if cell not in subckts:
+        raise IsfError(f"subcircuit {cell} not found in {path}")
+    devices, others = [], []
+    for line in subckts[cell].lines:
+        words = line.split()
+        if line.startswith("x") and words and split_instance(line)[2] in MOS_MODELS:
+            name, nodes, model, params = split_instance(line)
+            devices.append(Device(name, model, nodes, params, cell))
+        else:
+            others.append(line)
+    merged = merge_parallel(devices)
+    body = others + [" ".join([device.name] + device.nets + [device.model]
+                              + [f"{key}={value}" for key, value in device.params.items()])
+                     for device in merged]
+    lines = []
+    for name, sub in subckts.items():
+        lines.append(f".subckt {name} {' '.join(sub.ports)}")
+        lines += body if name == cell else sub.lines
+        lines.append(f".ends {name}")
+    with open(output, "w") as handle:
+        handle.write(f"* {cell} from {path}, parallel fingers merged\n" + "\n".join(lines) + "\n")
+    return len(devices), len(merged)
 
 
 def source_of(path, cell):

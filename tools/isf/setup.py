@@ -35,6 +35,12 @@ class Setup:
             if cell not in subckts:
                 raise IsfError(f"subcircuit {cell} not found in {self.netlist}")
         self.source = netlist.source_of(self.netlist, "lirano_core")
+        # An extracted core has a MOS for each finger (196 against 45 in the schematic, which set the time of a run).
+        # Its fingers are merged for the runs, and its parasitic capacitors are kept as they are.
+        self.given_netlist = self.netlist
+        self.netlist = os.path.join(self.folder, "cells_merged.spice")
+        self.fingers, self.devices_merged = netlist.write_merged(self.given_netlist, "lirano_core", self.netlist)
+        subckts = netlist.read_subckts(self.netlist)
         self.core = netlist.merge_parallel(
             netlist.flatten(subckts, "lirano_core", "xcore", harness.CORE_PORTS))
         self.tail = netlist.merge_parallel(
