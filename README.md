@@ -8,8 +8,14 @@ raises READY once the swing has settled.
 
 The pair is two sg13_lv NMOS devices on a cascoded tail. Each gate is driven from the opposite drain
 through a cap_cmim divider and biased from VBIAS through rppd resistors. The pair's inversion level was
-picked from gm/ID tables of sg13_lv and checked with an ISF phase-noise estimate (the notes "Inversion level of the pair" and
-"Phase-noise estimate from the ISF" in doc/).
+picked from gm/ID tables of sg13_lv and checked with the ISF phase-noise estimate at three current
+densities, where 2.5 uA/um gave the best estimate and the largest loop gain at the weakest corner (the
+notes "Inversion level of the pair" and "Phase-noise estimate from the ISF" in doc/).
+
+The core (pair, dividers, bank, varactors and their bias) is drawn by layout/lirano_core.py from the
+kit's PCells and signed off alone in signoff/lirano_core.toml (DRC, LVS, extraction and an oscillation
+check). Every bench of the macro simulates its extracted netlist. The tail, buffers, detector and
+sequencer are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ```
           VDD (centre tap)
@@ -20,7 +26,7 @@ picked from gm/ID tables of sg13_lv and checked with an ISF phase-noise estimate
    M1 gate --C2-- VSS        M2 gate --C2-- VSS
    M1, M2 sources ---- TAIL ---- lirano_tail (IBIAS, WAKE, SETTLE)
    TANKP/N --> lirano_det (CLKD) --> TRIP --> lirano_seq (REFCLK, EN) --> WAKE, SETTLE, READY, CLKD
-   TANKP/N --> lirano_buf x 2 --> OUTP, OUTN (held low until READY)
+   TANKP/N --> lirano_buf x 2 --> OUTP, OUTN (held low until READY, enable retimed to each output)
 ```
 
 ## Ports
@@ -102,18 +108,21 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 not met and parts not built yet, which CI prints.
 
 Other tools: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim of the sequencer), Yosys (the
-sequencer on the kit's standard cells) and Python 3 with NumPy and pytest, which CI installs from PyPI.
-The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+sequencer on the kit's standard cells), KLayout's Python module in `$PYTHON_EXE` (the kit's PCells),
+Magic and netgen (through signoff), and Python 3 with NumPy, pytest and gdstk, which CI installs from
+PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the blocks, one hand-written SPICE subcircuit a file, and the top level lirano.spice |
+| layout/ | the script that draws the core from the kit's PCells, and the one that plots it |
+| records/ | the configuration and benches of the records outside sign-off |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice testbenches and their shared bias and seed |
-| tools/ | the ISF phase-noise bench (pnoise.py, isf/), the gm/ID table generator and the standard-cell netlist writer |
+| benches/ | ngspice testbenches, the shared top body, bias and seed, and the generated device-stress lines |
+| tools/ | the ISF phase-noise bench (pnoise.py, isf/), our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator and the standard-cell netlist writer |
 | flow/ | the Yosys script for the sequencer |
-| signoff/ | the sign-off configuration, the unchanged copies of the locked limits and the pending list |
-| tests/ | the ISF tool's tests, their cases and the planted faults |
+| signoff/ | the two sign-off configurations (the macro, and the drawn core), the unchanged copies of the locked limits and the pending list |
+| tests/ | the tests of our own tools, their cases and the planted faults |
 | doc/ | design notes, the design review, design failures and the phase-noise attempts |
