@@ -81,9 +81,13 @@ that has not been made yet is marked as such.
      - Tuning and phase noise are judged on the schematic core. At slow, code 0 and tune 1.1 V the top
        of the band has about 36 fF a side of margin, which a layout can use up.
      - high
-     - Not built yet. The drawn core's extracted netlist must replace the schematic in the tune and
-       pnoise benches, and both must fail when it is missing or older than the layout.
-     - Open item in the pending list
+     - The core is drawn (layout/lirano_core.py) and signed off alone in its own configuration (DRC,
+       LVS, extraction, and the core_oscillates row at tt, slow and fast). The macro's configuration
+       gives lirano_core its layout, so the tune, pnoise and every other bench simulate the extracted
+       core. The extraction moved the band down by about 2% at the bottom and 4% at the top, so the
+       centring cap went from 2.38 to 2.10 pF (the note on the core as drawn).
+     - Rows band_low, band_high, band_no_gap, code_step, fine_tune and phase_noise on the extracted
+       core at every corner; core_oscillates in signoff/lirano_core.toml
    * - 11
      - Bias-resistor noise modulates the varactor and the pair's gate bias, which pure tank and tail
        kicks leave out.

@@ -111,6 +111,11 @@ the detector gates at the lower tap and the replica gates at the upper tap, so t
 14 mV higher at 1.08 V and 17 mV higher at 1.32 V. TRIP therefore needs a swing large enough to lift
 the hold node over that offset.
 
+In sleep the header is off and an NMOS clamps the divider's lower tap to VSS. Without the clamp the
+follower gates kept their bias for about 40 ns through the divider after WAKE fell, and the followers
+went on conducting from VDD into the clamped hold and reference nodes (91 uA 20 ns after EN fell at ff,
+1.32 V, 85 C with wcs passives, in a dev copy of the top deck with VDD split by block).
+
 The bleed sets the followers' current to about 1 uA, which keeps them in weak inversion. There a
 follower's mean output rises by n Vt ln I0(A / n Vt) for a gate amplitude A, which is as much as a
 source follower can rectify. At 4 uA (50 kOhm) they were in moderate inversion and rectified about a

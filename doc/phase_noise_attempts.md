@@ -28,3 +28,27 @@ tail current where the drain stress allows it (fast corner, code 0 binds).
 In the CI runs on clean clones of commits 7ae2cf6 and 89824ea (2026-12-25), with the centring cap
 of 2.38 pF, the estimate was -110.17 dBc/Hz at tt, -112.57 at slow and -112.10 at fast, so the binding
 row is met at every corner on the schematic and the stretch goal stays open.
+
+## Attempts on the drawn core's schematic
+
+The inversion run (the note on the inversion level of the pair, `make inversion` on commit 66dff2e)
+split the estimate at tt, code 0 into the tune pin's and varactor gates' bias part (-112.6 dBc/Hz), the
+tail (-116.9), the tank (-121.0) and the pair (-120.8). The bias part comes from the varactor's steep
+slope at mid tune (735 MHz/V at code 0 on the extracted core, about 180 MHz/V averaged over the tune
+range), so the next attempt went after the slope.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 3 | Varactor at 60% of its width (50 um a side), centring cap 2.30 pF to keep the band centred | Slope at mid tune 499 MHz/V at code 0 against 802 on the same schematic, which is 4.1 dB less on the bias part. The smallest fine tune fell from 8.0% to 5.1% at tt and 4.7% at slow. band_low at fast rose to 2.431 GHz, over the specification's 2.400 GHz, and stress at fast reached 1.590 V. No estimate was taken: the pnoise runs of the attempt and of its baseline were stopped by the bench's 40-minute limit while the machine ran three other jobs. |
+
+Run: `tools/attempt_tree.sh a1 records/attempts/small_varactor.sed`, then `signoff sim
+signoff/lirano.toml tune --corner tt,slow,fast --schematic` in that copy, 2026-12-25. The schematic has
+no wire loads since the core was drawn, so its band sits about 2 to 4% above the extracted one.
+
+Attempt 3 was not adopted, because it misses band_low at fast on the schematic and would leave about
+1% of margin after extraction. By the parts above, halving the bias part alone gives at most about
+-112.5 dBc/Hz in total (arithmetic on the parts, not a run), because the tail at -116.9 then dominates.
+The stretch goal needs both a flatter varactor and about 5 dB less tail noise, for example a larger
+filter capacitor on the mirror gate, whose noise is the largest part of the tail. The third attempt
+allowed for the stretch goal is left for that combination.
+
