@@ -49,6 +49,6 @@ Attempt 3 was not adopted, because it misses band_low at fast on the schematic a
 1% of margin after extraction. By the parts above, halving the bias part alone gives at most about
 -112.5 dBc/Hz in total (arithmetic on the parts, not a run), because the tail at -116.9 then dominates.
 The stretch goal needs both a flatter varactor and about 5 dB less tail noise, for example a larger
-filter capacitor on the mirror gate, whose noise is the largest part of the tail. The third attempt
-allowed for the stretch goal is left for that combination.
+filter capacitor on the mirror gate, whose noise is the largest part of the tail. That combination is
+the next attempt, and it was not run here.
 
