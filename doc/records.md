@@ -24,3 +24,23 @@ The tune bench therefore runs at 2 ps, where halving the step moves the frequenc
 0.05% that we allow. The shorter window reads the same frequency as the old one within 0.003%, so the
 bench costs about what it did at 5 ps. The top bench keeps 5 ps, because its only frequency figure is
 the output check against the tank (1%), and its period is read against the tank in the same run.
+
+## Crossings
+
+`make crossings` runs the tune, startup, top, sleep and buffer_loop benches once, without mismatch, at
+nine crossings of the specification's ranges: ff at 1.08 V and 85 C (bcs passives); ss at 1.32 V and
+-40 C, at 1.08 V and 85 C, and at 1.32 V and 85 C (wcs); ss at 1.08 V and -40 C with bcs passives; ff at
+1.32 V and 85 C with wcs passives; sf and fs at 1.2 V and 27 C; and ff at 1.32 V and -40 C (bcs). The
+corners are in records/records.toml. Its first run on the drawn core was started on 2026-12-25 and did
+not finish within the session, so no figure of it is given here. The last crossings figures are those of
+the review of the design as built, on the schematic of commit ed01a9b, which found the two misses now
+mended: TRIP never rising at ff, 1.32 V, 85 C with wcs passives (case 18 of the design review) and
+12.8 uA drawn 60 to 80 ns after EN fell there (case 16).
+
+## EN phase at slow
+
+`make wake-phase` runs the top bench (code 4, VTUNE 0.6 V) and top_weak (code 7, VTUNE 0.1 V) at slow
+with EN 0.2, 1, 6, 11, 16, 21 and 24 ns after a REFCLK rising edge. Its run on the drawn core was
+started on 2026-12-25 and did not finish within the session. The slowest phase at code 7 (24 ns) is the
+CI row wake_time_weakest at every corner.
+
