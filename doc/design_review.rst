@@ -144,11 +144,10 @@ that has not been made yet is marked as such.
        80 ns after EN fell, above its own 10 uA check. The detector's followers keep conducting into their
        grounded sources until their gates have discharged through the 115 kOhm bias divider.
      - medium
-     - Not fixed yet: the detector needs a clamp on the follower gates or a header in their drains. The
-       top bench prints t_sleep_ns, the time after EN falls until the supply current stays below 2 uA.
-       It is 90 ns at tt and slow and 160 ns at fast, and at that crossing the current had not stayed
-       below 2 uA within the 220 ns of the run (signoff sim top at each corner, and with the crossing
-       added as a corner, 2026-12-25).
+     - An NMOS clamps the detector's divider to VSS in sleep, so the follower gates lose their bias
+       through their 50 kOhm resistors within a few ns. The top bench prints t_sleep_ns, the time after
+       EN falls until the supply current stays below 2 uA (40 ns at slow on the drawn core in the CI run
+       of 2026-12-25). The crossing itself has not been rerun with the clamp.
      - The top bench's check c_idd_post at the crossings run; top.t_sleep_ns printed at every corner
    * - 17
      - Frequency drift after READY. At tt the varactor gates relaxed through 1.2 MOhm after READY (the
