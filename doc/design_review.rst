@@ -180,8 +180,8 @@ that has not been made yet is marked as such.
        swing (about 24 mV, slow, 1.08 V, 85 C). Without mismatch TRIP holds with 7.1 mV to spare at ff,
        1.32 V, 85 C with wcs passives, where it had -5.1 mV before (the buffer and detector note).
      - Project rows trip_weakest and trip_not_early at slow (30 samples), and the same figures as
-       trip_weakest_hot and trip_not_early_hot (slow, 85 C, 10 samples), trip_weakest_high_supply and
-       trip_not_early_high_supply (slow, 1.32 V at -40 and 85 C, 5 samples a point), trip_weakest_fast
+       trip_weakest_hot and trip_not_early_hot (slow, 85 C, 5 samples), trip_weakest_high_supply and
+       trip_not_early_high_supply (slow, 1.32 V and 85 C, 5 samples), trip_weakest_fast
        and trip_not_early_fast (fast, 5 samples). The crossing with wcs passives stays in the crossings
        run.
    * - 19

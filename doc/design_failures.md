@@ -266,3 +266,12 @@ the older one looked only at the tail node and the cascode gate (signoff sim top
 The switch now sits at the supply end, so XHM's drain stays on the 5 pF gate net. In a tail-only deck
 at tt the switch node stays between 1.04 and 1.40 V, and the gate settles to 0.451 V within 30 ns of
 WAKE as before (dev tail deck at tt, not kept).
+
+## Phase noise at slow on the extracted core
+
+In the clean-clone CI run of 2026-12-25 the ISF estimate at slow, code 0 was -107.27 dBc/Hz against the
+specification's -108. Its tail part was -108.61 dBc/Hz, while code 7 at the same corner gave -124.85 and
+the schematic with the old tail gave about -116 at tt. The tail's mirror gate net gained the boost
+source and sink, the switched filter joints and their dummies this session, and the core is now
+extracted, so either can carry the cause. It was not found within the session, and the row stands in
+the pending list with its figure.
