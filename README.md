@@ -45,43 +45,32 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone of commit 89824ea on 2026-12-25
-(`make test`, `signoff run signoff/lirano.toml`, verdict SIGNOFF OPEN; CI wall time 886 s on 8 cores).
-The run before it, on commit 7ae2cf6 (the same circuits with older comments), gave the same figures.
-Every figure was taken on the schematic netlists with estimated wire loads; no block is drawn or extracted
-yet. Rows with 30 samples give the range over the fixed-seed mismatch samples.
+The last clean-clone run of `.ci/run` (commit 67157d2 and its successors up to d3b2a31, 2026-12-25)
+ran while other jobs loaded the machine. The drawn core's configuration passed whole (SIGNOFF PASS
+lirano_core: drc, lvs, pex, core_oscillates and the layout fault). In the macro's configuration tune
+and top at tt passed their 30-minute time-outs on the extracted core, so that run failed, and the
+session ended before the rest of it finished; the time-outs are now 60 and 45 minutes and no run of the
+final commit has finished. The figures below are those that run had printed when the session ended,
+with the extracted core; every other block is a schematic with estimated wire loads.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| band_low, lowest frequency (GHz) | at most 2.400 | 2.2384 | 2.1637 | 2.3219 | met, schematic |
-| band_high, highest frequency (GHz) | at least 2.4835 | 2.6545 | 2.5619 | 2.7585 | met, schematic |
-| band_no_gap, smallest code overlap (%) | at least 0 | 6.51 | 5.94 | 7.15 | met, schematic |
-| code_step, largest code spacing (%) | at most 2.0 | 1.40 | 1.47 | 1.28 | met, schematic |
-| fine_tune, smallest tune span (%) | at least 2.5 | 7.49 | 6.84 | 8.15 | met, schematic |
-| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -110.17 | -112.57 | -112.10 | met, schematic |
-| phase_noise_stretch (dBc/Hz) | at most -115, tt only | -110.17 | | | missed (stretch goal, listed in signoff/pending) |
-| function_tt, missed checks | 0, tt only | 0 | | | met, schematic |
-| function, missed checks | 0 | 0 | 0 | 0 | met, schematic |
-| power, running (mW) | at most 9.0, tt only | 3.98 | | | met, schematic |
-| wake_time, EN to READY (ns) | at most 250 | 174.3 | 199.4 | 174.2 | met, schematic |
-| wake_amplitude, at READY (%) | at least 90 | 100.5 | 100.4 | 100.5 | met, schematic |
-| startup_mismatch, swing at 150 ns (mV) | at least 400, 30 samples at slow | | 442.2 to 493.5 | | met, schematic |
-| sleep_current (uA) | at most 2.0 | 0.0234 | 0.0001 | 1.120 | met, schematic |
-| buffer_stability, phase margin (deg) | at least 60 | 71.0 | 71.8 | 78.2 | met |
-| model_agreement (%) | at most 0.5 | | | | not measured: no model yet (pending) |
-| logic_bench, failures | 0 | | | | not measured: no logic bench yet (pending) |
-| logic_reset, unknown outputs | 0 | | | | not measured: no reset test yet (pending) |
-| flow_routed, violations | 0 | | | | not measured: no flow yet (pending) |
-| flow_slack_slow (ns) | at least 0 | | | | not measured: no flow yet (pending) |
-| flow_slack_fast (ns) | at least 0 | | | | not measured: no flow yet (pending) |
-| stress_top, project row (V) | at most 1.6 | 1.356 | 1.227 | 1.484 | met, schematic |
-| stress_tune, project row (V) | at most 1.6 | 1.401 | 1.264 | 1.534 | met, schematic |
-| trip_weakest, project row | TRIP in every sample, 30 at slow | | 1 in all | | met, schematic |
-| trip_not_early, project row | no early TRIP, 30 at slow | | 0 in all | | met, schematic |
+| Row | Limit | Figure (corner) | Status in that run |
+|---|---|---|---|
+| core_oscillates, swing at 150 ns (mV) | at least 400 | 648.8 (tt), 626.7 (slow), 665.0 (fast) | met, extracted |
+| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -107.27 (slow, code 0) | missed, extracted (in signoff/pending) |
+| wake_time, EN to READY (ns) | at most 250 | 174.3 (slow) | met |
+| wake_amplitude, at READY (%) | at least 90 | 98.47 (slow) | met |
+| stress_top (V) | at most 1.6 | 1.409 (slow) | met |
+| out_pulse_min (%) | at least 45 | 48.75 (slow) | met |
+| out_peak_min_slow (V) | at least 0.972 | 1.102 (slow) | met |
+| function, missed checks | 0 | 0 (slow) | met |
+| trip_weakest, trip_not_early | TRIP held, none early | held, none early in the 14 slow samples finished | met so far |
+| band, fine tune, stress_tune | as locked | tune timed out at tt, slow and fast | not measured in that run |
 
-The planted fault (tests/faults/tail_sleep_switch.patch) was caught by row sleep_current in the same run.
-The row core_oscillates of the drawn core has no configuration yet; it stands in signoff/pending with the
-layout.
+The tune figures on the extracted core come from single runs of `signoff sim signoff/lirano.toml tune`
+at each corner on 2026-12-25, before the tail's last change: band 2.2555 to 2.6439 GHz at tt, 2.1851 to
+2.5609 at slow and 2.3348 to 2.7375 at fast, smallest fine tune 6.63% (slow), largest code step 1.35%
+(slow), stress 1.539 V (fast). The model, logic bench, reset test and flow rows have no bench yet and
+stand in signoff/pending.
 
 ## Use
 
