@@ -45,7 +45,7 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit 67157d2 and its successors up to d3b2a31, 2026-12-25)
+The last clean-clone run of `.ci/run` (commit 9ad1384, 2026-12-25, started 07:04 UTC)
 ran while other jobs loaded the machine. The drawn core's configuration passed whole (SIGNOFF PASS
 lirano_core: drc, lvs, pex, core_oscillates and the layout fault). In the macro's configuration tune
 and top at tt passed their 30-minute time-outs on the extracted core, so that run failed, and the
