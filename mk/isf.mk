@@ -1,5 +1,5 @@
-# ISF phase-noise tool: its known-answer tests
+# Tests of our own tools: ISF estimate, stress lines, records tables, layout rules
 
 .PHONY: test-isf
 test-isf:
-	python3 -m pytest -q tests/test_isf*.py
+	python3 -m pytest -q tests
