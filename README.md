@@ -56,7 +56,9 @@ with the extracted core; every other block is a schematic with estimated wire lo
 | Row | Limit | Figure (corner) | Status in that run |
 |---|---|---|---|
 | core_oscillates, swing at 150 ns (mV) | at least 400 | 648.8 (tt), 626.7 (slow), 665.0 (fast) | met, extracted |
-| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -107.27 (slow, code 0) | missed, extracted (in signoff/pending) |
+| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -109.78 (tt), -107.27 (slow, code 0), -111.08 (fast) | missed at slow, extracted (in signoff/pending) |
+| sleep_current (uA) | at most 2.0 | 0.0306 (tt), 0.0003 (slow), 1.473 (fast) | met |
+| buffer_stability, phase margin (deg) | at least 60 | 73.9 (tt), 78.4 (slow), 79.8 (fast) | met |
 | wake_time, EN to READY (ns) | at most 250 | 174.3 (slow) | met |
 | wake_amplitude, at READY (%) | at least 90 | 98.47 (slow) | met |
 | stress_top (V) | at most 1.6 | 1.409 (slow) | met |
