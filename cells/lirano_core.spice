@@ -28,8 +28,8 @@ XRVN VBIAS vgn VSS rppd w=0.5u l=51.79u b=43
 * The growing swing pulls the varactor gates off VBIAS, and through 1.2 Mohm they would take
 * microseconds to return, so we hold them at VBIAS until READY.
 * The switches sit on an RF node and load the tank through the varactor coupling caps. At
-* 2u/0.13u the swing during SETTLE was 12% below its settled value (tune deck at tt), at
-* 1u/1u it is 0.9% below, and the gates still settle in a few hundred ns.
+* 2u/0.13u the swing during SETTLE was 12% below its settled value (dev deck at tt with SETTLE
+* held high, not kept), at 1u/1u it is 0.9% below.
 XSIP settleb SETTLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSIN settleb SETTLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XBVP VBIAS settleb vgp VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; weak, to spare the tank Q
