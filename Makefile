@@ -8,7 +8,7 @@ all: build signoff
 
 include mk/*.mk
 
-build: seq layout
+build: seq layout pex
 
 signoff: build
 	signoff run signoff/lirano_core.toml

@@ -84,10 +84,11 @@ XU2DRA xu2d_na bias2 VSS rppd w=0.5u l=8.955u b=3
 XU2DRB xu2d_nb bias2 VSS rppd w=0.5u l=8.955u b=3
 
 * Centring cap
-* 2.10 pF. Extracted, the drawn core has about 310 fF a side more than the schematic with its wire
-* estimates at code 0 and 1.1 V (wiring, the varactor and divider nodes, the off units), so the
-* centring cap gives up 280 fF to keep the band centred.
-XCFP TANKP VSS cap_cmim w=37.4u l=37.4u
-XCFN TANKN VSS cap_cmim w=37.4u l=37.4u
+* 2.35 pF (39.5 um square). Extracted with the pair's fingers merged into the kit's multi-finger form,
+* the drawn core adds wiring, varactor-gate, divider-node and off-unit capacitance to the tank, so the
+* cap is a little under the 2.38 pF of the schematic; 39.5 um put the tank's small-signal resonance
+* within 0.25% of that of the last centred extraction at codes 0, 4 and 7 (dev deck, tt, 2026-12-25).
+XCFP TANKP VSS cap_cmim w=39.5u l=39.5u
+XCFN TANKN VSS cap_cmim w=39.5u l=39.5u
 
 .ends lirano_core

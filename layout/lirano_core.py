@@ -19,7 +19,7 @@ SIZES = {
     "small_p": dict(w=1.0, l=0.13),
     "bypass_p": dict(w=1.0, l=1.0),
     "driver": dict(w=0.5, l=0.13),
-    "c1": 32.6, "c2": 8.9, "cc": 57.7, "cf": 37.4, "unit": 9.0,
+    "c1": 32.6, "c2": 8.9, "cc": 57.7, "cf": 39.5, "unit": 9.0,
     # rppd: width, stripe length, bends (total length as the schematic's)
     "rg": dict(w=1.0, l=18.05, b=3),     # 76 um
     "rv": dict(w=0.5, l=51.79, b=43),    # 2310 um

@@ -166,7 +166,7 @@ def canonical(device):
     return Device(device.name, device.model, [source, gate, drain, bulk], params, device.cell)
 
 
-def write_merged(path, cell, output):
+def write_merged(path, cell, output, note="parallel fingers merged"):
     """A copy of a netlist whose cell has its parallel MOS fingers merged, for faster transients."""
     subckts = read_subckts(path)
     if cell not in subckts:
@@ -189,7 +189,7 @@ def write_merged(path, cell, output):
         lines += body if name == cell else sub.lines
         lines.append(f".ends {name}")
     with open(output, "w") as handle:
-        handle.write(f"* {cell} from {path}, parallel fingers merged\n" + "\n".join(lines) + "\n")
+        handle.write(f"* {cell} from {path}, {note}\n" + "\n".join(lines) + "\n")
     return len(devices), len(merged)
 
 
