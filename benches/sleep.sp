@@ -1,4 +1,4 @@
-* Lirano sleep: whole macro with EN low and REFCLK running, logic on transistors, schematic
+* Lirano sleep: whole macro with EN low and REFCLK running, logic on transistors; the core as drawn and extracted, the other blocks schematic
 
 .include benches/bias.spice
 .include build/seq/lirano_seq_cells.spice
@@ -40,6 +40,5 @@ echo "i_ibias_ua = $&i_ibias_ua"
 echo "i_vbias_ua = $&i_vbias_ua"
 echo "ready_max_v = $&readymax"
 echo "outp_max_v = $&outmax"
-echo "source = schematic"
 .endc
 .end

@@ -1,4 +1,4 @@
-* Lirano startup: core, tail, inductor and loads at code 7, VTUNE 0.1 V, 150 ns after WAKE, schematic
+* Lirano startup: core, tail, inductor and loads at code 7, VTUNE 0.1 V, 150 ns after WAKE; the core as drawn and extracted, the other blocks schematic
 
 .include benches/bias.spice
 .include benches/seed.spice
@@ -68,6 +68,5 @@ echo "trip_early = $&trip_early"
 echo "trip_late = $&trip_late"
 echo "trip_margin_mv = $&trip_margin_mv"
 echo "early_margin_mv = $&early_margin_mv"
-echo "source = schematic"
 .endc
 .end

@@ -1,4 +1,4 @@
-* Lirano top: shared body of the top decks, whole macro on the schematic
+* Lirano top: shared body of the top decks, whole macro with the core as drawn and extracted, the other blocks schematic
 
 .include benches/bias.spice
 .include benches/seed.spice
@@ -185,5 +185,4 @@ echo "out_pulse_min_pct = $&out_pulse_min_pct"
 echo "out_peak_min_v = $&out_peak_min_v"
 echo "v_stress_max_v = $&stress"
 echo "errors = $&errors"
-echo "source = schematic"
 .endc

@@ -1,4 +1,4 @@
-* Lirano tune: bank codes 0 to 7 at VTUNE 0.1, 0.6 and 1.1 V, and the slope at mid tune for codes 0 and 7, schematic
+* Lirano tune: bank codes 0 to 7 at VTUNE 0.1, 0.6 and 1.1 V, and the slope at mid tune for codes 0 and 7; the core as drawn and extracted, the other blocks schematic
 
 .include benches/bias.spice
 .param code=0 vtune=0.6
@@ -39,9 +39,14 @@ coutn outn 0 50f
 
 .control
 set num_threads=1
+* If gmin and source stepping fail, ngspice finds the operating point by a transient whose default
+* length, 10 us, is one time constant of the tail filter (2 Mohm, 5 pF): at slow, code 3 that left
+* the mirror gate at 0.29 V instead of 0.51 V and the tail at 7 uA. 200 us settles it within 1 uV.
+optran 1 1 1 100n 200u 0
 let freq = vector(24)*0
 let slope_freq = vector(4)*0
 let stress = 0
+let vpp_min = 10
 let idx = 0
 let slope_idx = 0
 foreach c 0 1 2 3 4 5 6 7
@@ -61,6 +66,9 @@ foreach c 0 1 2 3 4 5 6 7
       meas tran tfirst when vd=0 rise=2
       meas tran tlast when vd=0 rise=26
       let fnow = 24/(tlast - tfirst)
+      * A tank that did not start rings down from the kick at its own frequency: the swing tells.
+      meas tran vppnow pp vd from=$&tfirst to=$&tlast
+      let vpp_min = vpp_min + (vppnow - vpp_min) * (vppnow lt vpp_min)
       if slope_point
         let slope_freq[slope_idx] = fnow
         let slope_idx = slope_idx + 1
@@ -103,8 +111,9 @@ echo "range_min_pct = $&span"
 let k_code0 = (slope_freq[1] - slope_freq[0])/0.1/1e6
 let k_code7 = (slope_freq[3] - slope_freq[2])/0.1/1e6
 echo "v_stress_max_v = $&stress"
+let vpp_min_mv = vpp_min*1e3
+echo "vpp_min_mv = $&vpp_min_mv"
 echo "k_mid_code0_mhz_per_v = $&k_code0"
 echo "k_mid_code7_mhz_per_v = $&k_code7"
-echo "source = schematic"
 .endc
 .end

@@ -61,6 +61,12 @@ XHOF hp boost VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * The source's switch sits at the supply end. At the drain end it left the drain of XHM floating
 * when the boost began, and the falling hp pulled it 0.4 V below ground (1.61 V across XHM at tt).
 XHMS hsw boostdb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+* Awake with the boost off, hsw is pulled to VSS. Left near VDD, XHMS and XHM leaked 10.7 nA into the
+* mirror gate at fast, 85 C (18.5 mV across the filter, 1.88 mA in the tail instead of 1.6 mA). With hsw
+* low, XHM's gate sits 0.9 V above both its ends. In sleep the pull-down is off, since the mirror gate
+* is clamped then anyway and XHMS would leak from VDD into it.
+XHK1 hsw boostdb hk VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHK2 hk WAKE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHDE gtail boostd hx VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     ; in the drain, where its drop costs no accuracy
 XHDC hx gc hd VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u         ; five times XMRC
 XHD hd gtail hs VSS sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u          ; five times XMREF
@@ -69,8 +75,7 @@ XHDS hs boostd VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.
 * Keepers
 * A switch on the mirror gate left at zero gate bias leaks about 10 nA at fast, 85 C,
 * which is 20 mV across the filter. Off, XHDE sees its far side pulled to VDD, so its gate is
-* reverse biased, and XHDS cuts the path below it. On the source side XHMS and XHM are both off
-* in series, and their shared node settles below VDD, which reverse biases the gate of XHM.
+* reverse biased, and XHDS cuts the path below it. On the source side XHK1 and XHK2 hold hsw at VSS.
 XKX hx boostd VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Gate filter, bypassed in the bypass phase

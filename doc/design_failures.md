@@ -254,6 +254,8 @@ on each divider node and 12 fF on each bank switch node, and the nodes behind th
 high end, where the varactor and the bank are smallest. The centring cap went from 2.38 pF to 2.10 pF
 (39.8 um to 37.4 um), which put the high end at slow back to 2.561 GHz and the low end at 2.185 GHz
 (`signoff sim signoff/lirano.toml tune --corner slow`, 2026-12-25).
+Part of that shift was the per-finger fringe found under 'Phase noise at slow on the extracted core'; once
+the fingers were merged the centring cap went to 2.35 pF.
 
 ## Boost source driven below ground
 
@@ -271,7 +273,45 @@ WAKE as before (dev tail deck at tt, not kept).
 
 In the clean-clone CI run of 2026-12-25 the ISF estimate at slow, code 0 was -107.27 dBc/Hz against the
 specification's -108. Its tail part was -108.61 dBc/Hz, while code 7 at the same corner gave -124.85 and
-the schematic with the old tail gave about -116 at tt. The tail's mirror gate net gained the boost
-source and sink, the switched filter joints and their dummies this session, and the core is now
-extracted, so either can carry the cause. It was not found within the session, and the row stands in
-the pending list with its figure.
+the schematic with the old tail gave about -116 at tt.
+
+Cause: the extracted netlist, not the tail. Magic writes one device for each finger, and the kit's MOS
+parameters scale the outer fringe capacitance by the number of fingers (cfrw = 2e-16/ng). A 10 um finger
+simulated alone then carries 2 fF of fringe on its drain and on its source, where the same finger inside
+an ng=32 device carries 0.06 fF: on the pair, about 62 fF more on each side of each device than the kit
+gives the multi-finger device that the PCell draws (dev deck at tt, the PSP instances' cgdol and cgsol).
+That bias-dependent capacitance between the tank and TAIL turns the tail's noise into frequency noise.
+It also lowered the band: the tank's small-signal resonance at code 4, tt, was 2.368 GHz with the
+per-finger netlist and 2.438 GHz with the fingers merged, and the core_osc swing at tt was 649 against
+721 mV (dev decks on the netlist of the CI run, 2026-12-25).
+
+Fix: the sign-off simulates Magic's netlist with each device's fingers merged into the kit's
+multi-finger form (tools/merge_fingers.py; signoff's cell key `extracted`; LVS and the capacitance check
+still run on it). Every wiring capacitor that Magic wrote stays. The centring cap went back up from
+2.10 to 2.35 pF. With it the estimate at slow is -112.69 dBc/Hz, code 0 tail part -121.79
+(`signoff sim signoff/lirano.toml pnoise --corner slow`, commit 1e435bd), and a core-alone run takes 126
+instead of 215 s.
+
+## Boost source leaking into the tail filter when hot
+
+At fast (ff, 1.32 V, 85 C) the tail ran at 1.88 mA instead of 1.6 mA, and the tank's peak at code 0,
+VTUNE 1.1 V reached 1.591 V against the model card's 1.6 V (stress_tune, `signoff sim signoff/lirano.toml
+tune --corner fast`, commit 1e435bd). The mirror gate sat 18.5 mV above the reference gate: the boost
+source, XHMS in series with XHM, both off, leaked 10.7 nA into the 2 MOhm filter. The node between them
+settled only 9 mV below VDD, so XHMS, 40 um wide at minimum length, leaked as if alone, and XHM with
+0.9 V across it passed it on. An operating-point deck at fast, code 0, VTUNE 1.1 V read the currents of
+every device on the mirror gate (dev deck, 2026-12-25).
+
+Fix: awake and out of the boost, two small NMOS hold that node at VSS, so XHM's gate is 0.9 V above both
+its ends. The same deck then gave 0.34 mV between the gates and 1.627 mA in the tail.
+
+## Tune bench read an unsettled tail when the operating point fell back to a transient
+
+The tune bench starts awake with SETTLE low and relies on the operating point for the tail filter's
+charge. At slow, code 3, VTUNE 0.1 V, gmin and source stepping failed, and ngspice's transient fallback
+ran for its default 10 us, one time constant of the filter: the mirror gate stood at 0.29 V instead of
+0.51 V and the tail at 7 uA, so the tank never started (dev deck on the tune bench, 2026-12-25). The
+frequency of such a run would have been that of the kick ringing down.
+
+Fix: the tune bench sets the fallback to run 200 us, which settles the gate within 1 uV, and prints the
+smallest swing of its runs, held by the project's row tune_running.
