@@ -64,24 +64,42 @@ extraction puts on TANKP (signoff run signoff/lirano_core.toml, CELL.wiring_fF a
 
 | Part | fF | Note |
 |---|---|---|
-| centring cap CF | 2104 | fixed, 37.4 um square |
+| centring cap CF | 2347 | fixed, 39.5 um square |
 | bank, code 4 | 534 | four units on (123 each), three off (14 each) |
 | varactor with its coupling cap | 642 | 5.0 pF CC in series with the varactor at VTUNE 0.6 V |
 | divider | 356 | C1 (1.60 pF) into C2 and the other device's gate |
 | pair | 180 | drain junctions and gate-drain overlap of one device |
 | wiring | 94 | 45 fF of it to TAIL, between the drain and source bands of the pair |
-| total | 3910 | |
+| total | 4153 | |
 
-The table leaves out the buffer and detector inputs on the tank and the pair at full swing. Before the
-centring cap was reduced (2382 fF), the tune testbench measured 2.318 GHz at this code and tune
+The table leaves out the buffer and detector inputs on the tank and the pair at full swing. With the
+per-finger netlist and a 2382 fF centring cap, the tune testbench measured 2.318 GHz at this code and tune
 (`signoff sim signoff/lirano.toml tune --corner tt`, extracted core, 2026-12-25), which is 4.71 pF a side
-with the 1 nH half of the inductor against 4.47 pF in the table at that time.
+with the 1 nH half of the inductor against 4.47 pF in the table at that time; part of the difference was
+the pair's per-finger fringe (next section).
 
 The largest wiring term is the pair's own Metal2: the drain and source bands cross the same fingers. The
 schematic's estimate was 20 fF a side. Extraction also loads the nodes behind the tank: about 80 fF on each
 varactor gate (mostly the coupling cap's bottom plate), 38 fF on each divider node and 12 fF on each bank
-switch node. Together they lowered the band by 2.0% at its low end and 4.1% at its high end (tune testbench
-at tt), which the centring cap, 2.38 pF in the schematic before, now makes up for.
+switch node. Together with the per-finger fringe of the next section they lowered the band by 2.0% at its
+low end and 4.1% at its high end (tune testbench at tt, per-finger netlist).
+
+## The netlist that is simulated
+
+signoff extracts the layout with Magic, which writes one device for each finger: 64 for the pair, 84 for
+the varactors and 42 for the bank switches. The kit's MOS parameters scale the outer fringe capacitance
+by the number of fingers (cfrw = 2e-16/ng), so a finger simulated alone carries about 2 fF of fringe on its
+drain and on its source where the same finger inside the multi-finger device that the PCell draws carries
+0.06 fF. On the pair that came to about 62 fF more on each side of each device, between the tank and TAIL.
+`make pex` therefore runs `signoff extract` for Magic's netlist and tools/merge_fingers.py, which merges
+the fingers that share all four nets and their length into one device (widths, finger counts, areas and
+perimeters summed) and keeps every wiring capacitor and resistor. signoff simulates that netlist (the
+cell key `extracted`) after matching it against the schematic and checking its capacitance against
+Magic's. The merged netlist also simulates faster: a core-alone run at tt took 126 s against 215 s
+(dev deck, 2026-12-25).
+
+With the per-finger netlist the band sat 3.3% lower at code 4 (tank resonance in a small-signal run at
+tt) and the centring cap had been cut to 2.10 pF; with the merged netlist it is 2.35 pF.
 
 ## Tuning of the extracted core
 
