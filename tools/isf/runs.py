@@ -12,7 +12,11 @@ STEP_V = 0.02
 SETTLE_S = 100e-9
 KICK_PERIODS = 16           # periods between kicks
 PHASES = 16
-DC_CURRENT = 2e-6           # static injection that gives each net's mean ISF
+# Static injection, applied at +DC_CURRENT and at -DC_CURRENT, that gives each net's mean ISF from the
+# difference of the two frequencies. A one-sided 2 uA step at fast moved the frequency by about 60 kHz
+# while two runs that differ only in it can end their settling 40 kHz apart; +-20 uA (1.2% of the tail)
+# was linear within 2% there (dev runs at fast, code 0, 2026-12-25).
+DC_CURRENT = 20e-6
 MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods
 PLAN_FREQUENCY_HZ = 2.44e9
 LOWEST_FREQUENCY_HZ = 2.1e9  # sizes the kick runs
@@ -55,7 +59,7 @@ def differential(table):
 class Settled:
     reference: dict     # the free-running run, every saved net
     stepped: list       # tank only, one run for each of BIAS_STEPS
-    injected: list      # tank only, one run for each kicked net under DC_CURRENT
+    injected: list      # tank only, a pair of runs (+DC_CURRENT, -DC_CURRENT) for each kicked net
     tstop: float
 
 
@@ -65,11 +69,12 @@ def settled_runs(setup, code):
     jobs = [(transient, (setup, code, f"{tag}_ref", tstop, None, VTUNE, VBIAS, setup.saved))]
     jobs += [(transient, (setup, code, f"{tag}_{name}", SETTLE_S, None, vtune, vbias))
              for name, vtune, vbias in BIAS_STEPS]
-    jobs += [(transient, (setup, code, f"{tag}_dc_{net}", SETTLE_S, {net: DC_CURRENT}))
-             for net in setup.kicked]
+    jobs += [(transient, (setup, code, f"{tag}_dc_{net}_{sign}", SETTLE_S, {net: scale * DC_CURRENT}))
+             for net in setup.kicked for sign, scale in (("up", 1.0), ("down", -1.0))]
     reference, *others = parallel(jobs)
     count = len(BIAS_STEPS)
-    return Settled(reference, others[:count], others[count:], tstop)
+    injected = others[count:]
+    return Settled(reference, others[:count], list(zip(injected[0::2], injected[1::2])), tstop)
 
 
 def kicked_runs(setup, code, kick_times, charge, linearity_scale=None):
