@@ -315,3 +315,21 @@ frequency of such a run would have been that of the kick ringing down.
 
 Fix: the tune bench sets the fallback to run 200 us, which settles the gate within 1 uV, and prints the
 smallest swing of its runs, held by the project's row tune_running.
+
+## ISF estimate: the mean sensitivity of the tail taken from too small a step
+
+The pnoise bench takes each kicked net's mean ISF (the part that slow noise such as the tail's sees)
+from the frequency shift under a static current injected into that net. It injected 2 uA, one-sided,
+and compared against the free-running run. In the macro's sign-off run on commit 9e9a552 this gave
+-106.08 dBc/Hz at fast, code 0, of which -107.05 came from the tail cascode XMTC, because the tail
+node and the node under the cascode read mean sensitivities 1.8 times apart. Rerunning those runs at
+fast, code 0 (dev runs, 2026-12-25) at -20, -6, +2, +6 and +20 uA into the tail gave frequency shifts of
++634, +215, -25, -184 and -621 kHz: linear at about -31 kHz/uA except the 2 uA point, which was 38 kHz
+off. Two runs that differ only by a small injection end their 80 ns of settling up to that far apart, so
+a 2 uA step read mostly settling error. At +-20 uA the tail node and the node under the cascode agree
+within 4%, as they must when the mirror below the cascode is a good current source.
+
+Fix: the bench injects +20 and -20 uA into each net and takes the mean ISF from the difference of the
+two frequencies, as it already did for the bias sensitivities. Every phase-noise figure before commit
+of this fix, including the slow-corner figures in 'Phase noise at slow on the extracted core', rests
+on the one-sided 2 uA step.
