@@ -136,8 +136,10 @@ that has not been made yet is marked as such.
      - Tail per bank code. At fast, code 0, VTUNE 1.1 V the drain is 1.534 V above bulk (1.543 V at ff,
        1.32 V, -40 C) against 1.6 V, a 3.6% margin, where the tank's resistance is highest.
      - medium
-     - Not built yet. A tail whose mirror units follow the bank code would lower the current at code 0
-       and could give amplitude and phase noise back at code 7.
+     - Not built. With the extracted core the margin first fell to 0.5% (1.591 V), which row 25 traced to
+       a leak into the tail filter; with that mended the figure is 1.551 V at fast, a 3.1% margin
+       (signoff run signoff/lirano.toml on commit 4a4125a). A tail whose mirror units follow the bank
+       code would lower the current at code 0 and could give amplitude and phase noise back at code 7.
      - Open item; stress_tune at every corner and in the crossings run
    * - 16
      - Current after EN falls. At ff, 1.32 V, 85 C with wcs passives the top bench counted 12.8 uA 60 to
@@ -228,4 +230,35 @@ that has not been made yet is marked as such.
      - medium
      - Each block's shortest bench runs once at nine crossings, and each miss is mended or listed.
      - `make crossings`, recorded in the note on records
-
+   * - 24
+     - Extracted pair simulated finger by finger. Magic writes one device a finger, and the kit's MOS
+       parameters scale the outer fringe capacitance by the number of fingers, so each 10 um finger of
+       the pair carried about 2 fF more on its drain and on its source than inside the ng=32 device the
+       PCell draws: the band sat 3.3% low at code 4 and the core's swing at tt was 649 against 721 mV.
+     - high
+     - The sign-off simulates Magic's netlist with each device's fingers merged into the kit's
+       multi-finger form (tools/merge_fingers.py, the cell key extracted), with every wiring capacitor
+       kept; centring cap 2.35 pF. Runs are also about 1.7 times faster.
+     - Every macro bench and core_oscillates on the merged netlist; LVS and the capacitance check of
+       signoff on it
+   * - 25
+     - Leak into the tail filter when hot. At fast the boost source (XHMS and XHM in series, both off)
+       leaked 10.7 nA into the 2 MOhm filter, which lifted the mirror gate 18.5 mV: 1.88 mA in the tail
+       instead of 1.6 mA, and stress_tune at 1.591 V.
+     - high
+     - Two small NMOS hold the node between XHMS and XHM at VSS while awake and out of the boost. An
+       operating point at fast then gave 0.34 mV between the gates and 1.627 mA.
+     - stress_tune at fast (1.551 V, signoff run on commit 4a4125a); the crossings run
+   * - 26
+     - Tune bench on a fallback operating point. When gmin and source stepping fail, ngspice's
+       transient fallback runs 10 us, one time constant of the tail filter; at slow, code 3 the tail
+       stood at 7 uA and the tank never started, so the frequency read would have been the kick's ringing.
+     - high
+     - The fallback runs 200 us, and the bench prints the smallest swing of its runs.
+     - Project row tune_running (at least 200 mV; 522.8 mV at slow in the run on commit 4a4125a)
+   * - 27
+     - ISF estimate's mean sensitivity from a one-sided 2 uA static step, within the 40 kHz that
+       settling leaves between two runs; at fast it gave the tail cascode a part of -107 dBc/Hz.
+     - medium
+     - +-20 uA injections, the mean ISF from the difference of the two frequencies.
+     - phase_noise at every corner with the new estimate

@@ -81,9 +81,10 @@ stand in signoff/pending.
 | `make` | builds the sequencer views from source and runs `signoff run signoff/lirano.toml` |
 | `make test` | what CI runs: the builds, the tests of our own tools, our layout-rule measurement, and `signoff run` on both configurations in signoff/, then prints signoff/pending |
 | `make layout` | draws the core into build/gds/lirano_core.gds |
+| `make pex` | extracts it (signoff extract, Magic) and merges each device's fingers into build/pex/lirano_core.spice, the netlist that the benches simulate |
 | `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
 
-One bench at one corner, while designing (the core is simulated extracted once `make layout` has run;
+One bench at one corner, while designing (the core is simulated extracted once `make build` has run;
 `--schematic` takes its schematic instead):
 
 ```

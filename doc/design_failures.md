@@ -280,8 +280,10 @@ parameters scale the outer fringe capacitance by the number of fingers (cfrw = 2
 simulated alone then carries 2 fF of fringe on its drain and on its source, where the same finger inside
 an ng=32 device carries 0.06 fF: on the pair, about 62 fF more on each side of each device than the kit
 gives the multi-finger device that the PCell draws (dev deck at tt, the PSP instances' cgdol and cgsol).
-That bias-dependent capacitance between the tank and TAIL turns the tail's noise into frequency noise.
-It also lowered the band: the tank's small-signal resonance at code 4, tt, was 2.368 GHz with the
+That bias-dependent capacitance between the tank and TAIL can turn the tail's noise into frequency
+noise; how much of the change in the tail part below is that, and how much is the error of the
+estimate's 2 uA step (see 'ISF estimate: the mean sensitivity of the tail taken from too small a
+step'), was not separated. The fringe also lowered the band: the tank's small-signal resonance at code 4, tt, was 2.368 GHz with the
 per-finger netlist and 2.438 GHz with the fingers merged, and the core_osc swing at tt was 649 against
 721 mV (dev decks on the netlist of the CI run, 2026-12-25).
 
@@ -289,8 +291,11 @@ Fix: the sign-off simulates Magic's netlist with each device's fingers merged in
 multi-finger form (tools/merge_fingers.py; signoff's cell key `extracted`; LVS and the capacitance check
 still run on it). Every wiring capacitor that Magic wrote stays. The centring cap went back up from
 2.10 to 2.35 pF. With it the estimate at slow is -112.69 dBc/Hz, code 0 tail part -121.79
-(`signoff sim signoff/lirano.toml pnoise --corner slow`, commit 1e435bd), and a core-alone run takes 126
-instead of 215 s.
+(`signoff sim signoff/lirano.toml pnoise --corner slow`, commit 1e435bd, still with the 2 uA step), and
+a core-alone run takes 126 instead of 215 s. With the tail leak mended and the +-20 uA estimate the
+figures are -110.44 (tt), -112.98 (slow) and -112.45 dBc/Hz (fast), all met (`signoff sim
+signoff/lirano.toml pnoise`, fast alone and tt with slow, on commit 0d0da66 and on d0468a6, which
+changed only a note, 2026-12-25).
 
 ## Boost source leaking into the tail filter when hot
 
