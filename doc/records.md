@@ -31,16 +31,37 @@ the output check against the tank (1%), and its period is read against the tank 
 nine crossings of the specification's ranges: ff at 1.08 V and 85 C (bcs passives); ss at 1.32 V and
 -40 C, at 1.08 V and 85 C, and at 1.32 V and 85 C (wcs); ss at 1.08 V and -40 C with bcs passives; ff at
 1.32 V and 85 C with wcs passives; sf and fs at 1.2 V and 27 C; and ff at 1.32 V and -40 C (bcs). The
-corners are in records/records.toml. Its first run on the drawn core was started on 2026-12-25 and did
-not finish within the session, so no figure of it is given here. The last crossings figures are those of
-the review of the design as built, on the schematic of commit ed01a9b, which found the two misses now
-mended: TRIP never rising at ff, 1.32 V, 85 C with wcs passives (case 18 of the design review) and
-12.8 uA drawn 60 to 80 ns after EN fell there (case 16).
+corners are in records/records.toml.
+
+Its run on the drawn core (`make crossings RECORD_JOBS=4` on commit 9e9a552, started 2026-12-25
+11:36 UTC at lower priority beside the sign-off runs) finished the tune bench at three crossings. At
+the fourth, ss at 1.32 V and -40 C, the bench reached its 60-minute time-out after 27 of its 28 points
+(it started at 11:36 and ended near 12:38), and the tune runs of the next four crossings were stopped
+at 18 to 20 points after 48 minutes, when they would have met the same time-out, to leave the machine
+to the clean-clone CI run. The other benches had not started. What it printed (tune bench, extracted
+core):
+
+| Crossing | f_min (GHz) | f_max (GHz) | overlap (%) | step (%) | fine tune (%) | stress (V) | smallest swing (mV) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs | 2.3394 | 2.7572 | 6.99 | 1.21 | 7.93 | 1.298 | 568.1 |
+| ss, 1.08 V, 85 C, wcs | 2.1865 | 2.5680 | 5.66 | 1.40 | 6.65 | 1.265 | 462.5 |
+| ss, 1.32 V, 85 C, wcs | 2.1925 | 2.5760 | 5.68 | 1.40 | 6.67 | 1.521 | 531.2 |
+| ss, 1.32 V, -40 C, wcs (see below) | 2.1916 | 2.5796 | 5.86 | 1.40 | 6.72 | not printed | not printed |
+
+Every tune row holds at the first three (band at most 2.4 and at least 2.4835 GHz, no gap, step at most
+2%, fine tune at least 2.5%, stress at most 1.6 V, swing at least 200 mV), and every frequency row at
+the fourth. The ss, 1.32 V, -40 C row is computed from the 27 frequencies that its run printed before
+the time-out and the 28th (code 7, VTUNE 1.1 V, 2.34576 GHz) from a rerun of that point alone in a copy
+of its deck (2026-12-25), with the tune bench's own formulas; its stress and swing were not printed. The
+closest crossings of the last full run, on the schematic of commit ed01a9b, were band_high 2.558 GHz at
+ff with wcs passives and stress 1.542 V at ff, 1.32 V, -40 C; that review found the two misses since
+mended: TRIP never rising at ff, 1.32 V, 85 C with wcs passives (case 18 of the design review) and 12.8
+uA drawn 60 to 80 ns after EN fell there (case 16).
 
 ## EN phase at slow
 
 `make wake-phase` runs the top bench (code 4, VTUNE 0.6 V) and top_weak (code 7, VTUNE 0.1 V) at slow
-with EN 0.2, 1, 6, 11, 16, 21 and 24 ns after a REFCLK rising edge. Its run on the drawn core was
-started on 2026-12-25 and did not finish within the session. The slowest phase at code 7 (24 ns) is the
-CI row wake_time_weakest at every corner.
-
+with EN 0.2, 1, 6, 11, 16, 21 and 24 ns after a REFCLK rising edge. Its run on commit 9e9a552 was
+started on 2026-12-25 at lower priority and stopped after about 40 minutes, with none of its 14 runs
+finished, to leave the machine to the sign-off runs. The slowest phase at code 7 (24 ns) is the CI row
+wake_time_weakest at every corner (176.3 ns at slow in the sign-off run on commit 4a4125a).
