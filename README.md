@@ -45,34 +45,45 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit 9ad1384, 2026-12-25, started 07:04 UTC)
-ran while other jobs loaded the machine. The drawn core's configuration passed whole (SIGNOFF PASS
-lirano_core: drc, lvs, pex, core_oscillates and the layout fault). In the macro's configuration tune
-and top at tt passed their 30-minute time-outs on the extracted core, so that run failed, and the
-session ended before the rest of it finished; the time-outs are now 60 and 45 minutes and no run of the
-final commit has finished. The figures below are those that run had printed when the session ended,
-with the extracted core; every other block is a schematic with estimated wire loads.
+The last clean-clone run of `.ci/run` (commit 8e02270, 2026-12-25, started 13:01 UTC, empty HOME) passed:
+SIGNOFF PASS lirano_core (drc, lvs, pex, core_oscillates and the layout fault) and SIGNOFF OPEN lirano,
+31 of 37 spec items met and the planted tail fault caught; the six items that failed are the rows with
+no bench yet (model, logic bench, reset test, flow), all in signoff/pending. CI wall time 3749 s and
+459 CPU-minutes on 8 cores, against the 30 minutes that CI aims at (ci_time in signoff/pending).
 
-| Row | Limit | Figure (corner) | Status in that run |
-|---|---|---|---|
-| core_oscillates, swing at 150 ns (mV) | at least 400 | 648.8 (tt), 626.7 (slow), 665.0 (fast) | met, extracted |
-| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -109.78 (tt), -107.27 (slow, code 0), -111.08 (fast) | missed at slow, extracted (in signoff/pending) |
-| sleep_current (uA) | at most 2.0 | 0.0306 (tt), 0.0003 (slow), 1.473 (fast) | met |
-| buffer_stability, phase margin (deg) | at least 60 | 73.9 (tt), 78.4 (slow), 79.8 (fast) | met |
-| wake_time, EN to READY (ns) | at most 250 | 174.3 (slow) | met |
-| wake_amplitude, at READY (%) | at least 90 | 98.47 (slow) | met |
-| stress_top (V) | at most 1.6 | 1.409 (slow) | met |
-| out_pulse_min (%) | at least 45 | 48.75 (slow) | met |
-| out_peak_min_slow (V) | at least 0.972 | 1.102 (slow) | met |
-| function, missed checks | 0 | 0 (slow) | met |
-| trip_weakest, trip_not_early | TRIP held, none early | held, none early in the 14 slow samples finished | met so far |
-| band, fine tune, stress_tune | as locked | tune timed out at tt, slow and fast | not measured in that run |
+The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
+multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are
+schematics with estimated wire loads, which is why signoff's status reads "on the schematic". Figures of
+that run, at tt, slow and fast:
 
-The tune figures on the extracted core come from single runs of `signoff sim signoff/lirano.toml tune`
-at each corner on 2026-12-25, before the tail's last change: band 2.2555 to 2.6439 GHz at tt, 2.1851 to
-2.5609 at slow and 2.3348 to 2.7375 at fast, smallest fine tune 6.63% (slow), largest code step 1.35%
-(slow), stress 1.539 V (fast). The model, logic bench, reset test and flow rows have no bench yet and
-stand in signoff/pending.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| core_oscillates, swing at 150 ns (mV) | at least 400 | 668.6 | 630.5 | 701.8 |
+| band_low, lowest frequency (GHz) | at most 2.4 | 2.2617 | 2.1864 | 2.3464 |
+| band_high, highest frequency (GHz) | at least 2.4835 | 2.6639 | 2.5725 | 2.7671 |
+| band_no_gap, smallest code overlap (%) | at least 0 | 6.40 | 5.84 | 7.02 |
+| code_step (%) | at most 2 | 1.33 | 1.40 | 1.21 |
+| fine_tune (%) | at least 2.5 | 7.32 | 6.70 | 7.96 |
+| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -110.44 | -112.98 | -112.45 |
+| phase_noise_stretch (dBc/Hz) | at most -115 (goal) | -110.44 (missed) | | |
+| power (mW) | at most 9 | 4.41 | | |
+| wake_time, EN to READY (ns) | at most 250 | 149.3 | 149.3 | 149.2 |
+| wake_amplitude (%) | at least 90 | 98.9 | 98.6 | 99.7 |
+| wake_time_weakest, code 7 (ns) | at most 250 | 151.3 | 176.3 | 151.2 |
+| wake_amplitude_weakest (%) | at least 90 | 99.1 | 98.9 | 99.9 |
+| startup_mismatch, smallest of 30 samples (mV) | at least 400 | | 489.8 | |
+| sleep_current (uA) | at most 2.0 | 0.0306 | 0.0003 | 1.475 |
+| buffer_stability, phase margin (deg) | at least 60 | 73.9 | 78.4 | 79.8 |
+| stress_top (V) | at most 1.6 | 1.442 | 1.409 | 1.546 |
+| stress_tune (V) | at most 1.6 | 1.412 | 1.273 | 1.551 |
+| tune_running, smallest swing (mV) | at least 200 | 573.5 | 522.8 | 623.8 |
+| out_pulse_min (%) | at least 45 | 47.2 | 48.8 | 47.7 |
+| out_peak_min (V) | 90% of VDD | 1.231 | 1.102 | 1.345 |
+| function, missed checks | 0 | 0 | 0 | 0 |
+
+The trip rows held in every sample: trip_weakest and trip_not_early in 30 samples at slow, and in 5
+samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model, logic bench, reset
+test and flow rows have no bench yet and stand in signoff/pending.
 
 ## Use
 
