@@ -14,8 +14,8 @@ KICK_PERIODS = 16           # periods between kicks
 PHASES = 16
 # Static injection, applied at +DC_CURRENT and at -DC_CURRENT, that gives each net's mean ISF from the
 # difference of the two frequencies. A one-sided 2 uA step at fast moved the frequency by about 60 kHz
-# while two runs that differ only in it can end their settling 40 kHz apart; +-20 uA (1.2% of the tail)
-# was linear within 2% there (dev runs at fast, code 0, 2026-12-25).
+# while two runs that differ only in it can end their settling 40 kHz apart. At +-6 and +-20 uA (1.2% of
+# the tail) the slopes agreed within 6%, and +20 and -20 uA within 2% (dev runs at fast, code 0, 2026-12-25).
 DC_CURRENT = 20e-6
 MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods
 PLAN_FREQUENCY_HZ = 2.44e9

@@ -124,7 +124,7 @@ PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 | records/ | the configuration and benches of the records outside sign-off |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice testbenches, the shared top body, bias and seed, and the generated device-stress lines |
-| tools/ | the ISF phase-noise bench (pnoise.py, isf/), our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator and the standard-cell netlist writer |
+| tools/ | the ISF phase-noise bench (pnoise.py, isf/), the finger merge of the extracted core, our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator and the standard-cell netlist writer |
 | flow/ | the Yosys script for the sequencer |
 | signoff/ | the two sign-off configurations (the macro, and the drawn core), the unchanged copies of the locked limits and the pending list |
 | tests/ | the tests of our own tools, their cases and the planted faults |
