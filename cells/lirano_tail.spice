@@ -63,8 +63,8 @@ XHOF hp boost VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XHMS hsw boostdb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 * Awake with the boost off, hsw is pulled to VSS. Left near VDD, XHMS and XHM leaked 10.7 nA into the
 * mirror gate at fast, 85 C (18.5 mV across the filter, 1.88 mA in the tail instead of 1.6 mA). With hsw
-* low, XHM's gate sits 0.9 V above both its ends. In sleep the pull-down is off, since the mirror gate
-* is clamped then anyway and XHMS would leak from VDD into it.
+* low, XHM's gate sits at least 0.9 V above both its ends. In sleep the pull-down is off: the mirror gate
+* is clamped then anyway, and XHMS would draw its leakage from VDD through the pull-down.
 XHK1 hsw boostdb hk VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHK2 hk WAKE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHDE gtail boostd hx VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     ; in the drain, where its drop costs no accuracy

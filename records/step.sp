@@ -29,7 +29,7 @@ coutn outn 0 50f
 set num_threads=1
 * If gmin and source stepping fail, ngspice finds the operating point by a transient whose default
 * length, 10 us, is one time constant of the tail filter (2 Mohm, 5 pF): at slow, code 3 that left
-* the mirror gate at 0.29 V instead of 0.51 V and the tail at 7 uA. 200 us settles it within 1 uV.
+* the mirror gate at 0.29 V instead of 0.51 V and the tail at 7 uA. 200 us left it 2 uV from the gate's settled value.
 optran 1 1 1 100n 200u 0
 foreach step 5p 2p 1p
   reset

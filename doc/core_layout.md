@@ -95,7 +95,13 @@ drain and on its source where the same finger inside the multi-finger device tha
 the fingers that share all four nets and their length into one device (widths, finger counts, areas and
 perimeters summed) and keeps every wiring capacitor and resistor. signoff simulates that netlist (the
 cell key `extracted`) after matching it against the schematic and checking its capacitance against
-Magic's. The merged netlist also simulates faster: a core-alone run at tt took 126 s against 215 s
+Magic's. Magic puts the area of a diffusion shared by several devices on one of them, and gives the
+others as=0, for which the kit's model computes a default area. In the merged netlist that is one
+device, the varactor on vgp (as=0 after merging, so the kit gives it about 16.6 um2 of source and
+16.0 um2 of drain on VTUNE where Magic had 0 and 16.9 um2); in Magic's per-finger netlist it was 83
+varactor fingers. The ISF bench's own finger merge (tools/isf/setup.py) now finds nothing to merge,
+in this netlist or in the schematic; it was written when signoff simulated Magic's netlist as it was. The merged netlist also simulates
+faster: a core-alone run at tt took 126 s against 215 s
 (dev deck, 2026-12-25).
 
 With the per-finger netlist the band sat 3.3% lower at code 4 (tank resonance in a small-signal run at
