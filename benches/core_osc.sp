@@ -38,7 +38,8 @@ xseed tankp bench_seed t0=4e-9
 .control
 set num_threads=1
 save v(tankp) v(tankn) v(wake)
-tran 5p 155n 0 5p
+* Trapezoidal steps of at most 20 ps, as the startup bench (whose step check is beside its tran line)
+tran 20p 155n 0 20p
 let vd = v(tankp) - v(tankn)
 meas tran twake when v(wake)=0.5 rise=1
 let t1 = twake + 140e-9

@@ -37,7 +37,10 @@ xseed tankp bench_seed t0=4e-9
 .control
 set num_threads=1
 save v(tankp) v(tankn) v(trip) v(wake) v(xdet.hold) v(xdet.ref)
-tran 5p 155n 0 5p
+* Trapezoidal steps of at most 20 ps, about 20 a period: the swing read 0.07% above a 10 ps run, and
+* TRIP the same (dev runs, sample 1, 2026-12-25: 501.03 against 500.69 mV at slow, 604.93 against
+* 604.59 mV at fast). At fast the truncation error holds the step below 10 ps anyway.
+tran 20p 155n 0 20p
 let vd = v(tankp) - v(tankn)
 meas tran twake when v(wake)=0.5 rise=1
 let t1 = twake + 140e-9

@@ -32,7 +32,11 @@ save v(vdd) v(en) v(ready) v(outp) v(outn) v(xdut.tankp) v(xdut.tankn) v(xdut.ta
 save @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids]
 save v(xdut.xdet.hold) v(xdut.xdet.ref)
 save i(vibias) i(vbiassrc)
-tran 5p $&tstop 0 5p
+* The outputs' edges hold the step near 2 ps while they switch, so the step follows the truncation error:
+* at reltol 1e-3 the run takes 0.63 times as long as at 1e-4 and its figures moved by at most 0.4% (the
+* lowest output peak; dev runs at tt, 2026-12-25). The 10 ps limit counts in sleep and wake.
+option reltol=1e-3
+tran 10p $&tstop 0 10p
 
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let half = 0.5*v(vdd)[0]

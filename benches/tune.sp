@@ -60,8 +60,8 @@ foreach c 0 1 2 3 4 5 6 7
       reset
       save v(tankp) v(tankn)
 .include benches/stress/tune_save.inc
-      * A 2 ps step reads the frequency within 0.03% of its converged value (step study in doc/).
-      tran 2p 22n 9n 2p
+      * Trapezoidal at 4 ps reads the frequency within 0.03% of a 1 ps run (step study in doc/).
+      tran 4p 22n 9n 4p
       let vd = v(tankp) - v(tankn)
       meas tran tfirst when vd=0 rise=2
       meas tran tlast when vd=0 rise=26

@@ -1,4 +1,4 @@
-* Lirano time-step convergence of the tank frequency, code 4, VTUNE 0.6 V, schematic
+* Lirano time-step convergence of the tank frequency, code 4, VTUNE 0.6 V; the core as drawn and extracted, the other blocks schematic
 
 .include benches/bias.spice
 
@@ -31,7 +31,7 @@ set num_threads=1
 * length, 10 us, is one time constant of the tail filter (2 Mohm, 5 pF): at slow, code 3 that left
 * the mirror gate at 0.29 V instead of 0.51 V and the tail at 7 uA. 200 us left it 2 uV from the gate's settled value.
 optran 1 1 1 100n 200u 0
-foreach step 5p 2p 1p
+foreach step 8p 4p 2p 1p
   reset
   save v(tankp) v(tankn)
   tran $step 45n 0 $step

@@ -4,9 +4,13 @@ CORE_PORTS = ["vdd", "0", "tankp", "tankn", "tail", "vbias", "vtune", "b2", "b1"
 IND_PORTS = ["tankp", "tankn", "vdd"]
 TAIL_PORTS = ["vdd", "0", "ibias", "wake", "settle", "tail"]
 
-SETTLE_LOW_NS = 30.0
-SEED_AT_NS = 20.0
-SEED_CHARGE = 0.17e-15    # about 40 uV on 4.25 pF
+# A start kick of 0.3 pC, single-ended on tankp, starts the tank at about 80% of its settled swing,
+# so that the envelope and the frequency settle within 20 ns of it (the settling itself, not a
+# start-up from noise, is what the runs share; dev run at tt, code 0, 2026-12-25: 385.2 mV at 20-30 and
+# at 30-40 ns, where a 40 uV seed at 20 ns settled only after 45 ns).
+SETTLE_LOW_NS = 15.0
+SEED_AT_NS = 5.0
+SEED_CHARGE = 0.3e-12
 KICK_WIDTH_PS = 10.0
 SEED_WIDTH_PS = 100.0
 
@@ -106,6 +110,10 @@ def transient_deck(title, header, netlist, code, vtune, vbias, tstop, tmax,
         "set wr_vecnames",
         "option numdgt=12",
         f"save {vectors}",
+        # The buffers' edges set the step through the truncation error. At 1e-3 the run takes about 0.9
+        # times as long as at 1e-4, the total moved by 0.01 dB and the linearity check read 2.2% against
+        # 0.8% (dev runs at tt, 2026-12-25).
+        "option reltol=1e-3",
         f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
         f"wrdata {output} {vectors}",
         "quit",

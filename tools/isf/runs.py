@@ -9,15 +9,18 @@ from . import harness, spice
 VTUNE = 0.6
 VBIAS = 1.0
 STEP_V = 0.02
-SETTLE_S = 100e-9
-KICK_PERIODS = 16           # periods between kicks
+SETTLE_S = 40e-9           # end of the settling; every frequency is read over the 20 ns before it
+# Periods between kicks. At 12 the phase still drifts by at most 4.3% of the largest kick step within a
+# reading window, against 2.1% at 16 (dev runs at tt, 2026-12-25), and the total moved by 0.01 dB.
+KICK_PERIODS = 12
 PHASES = 16
 # Static injection, applied at +DC_CURRENT and at -DC_CURRENT, that gives each net's mean ISF from the
 # difference of the two frequencies. A one-sided 2 uA step at fast moved the frequency by about 60 kHz
 # while two runs that differ only in it can end their settling 40 kHz apart. At +-6 and +-20 uA (1.2% of
 # the tail) the slopes agreed within 6%, and +20 and -20 uA within 2% (dev runs at fast, code 0, 2026-12-25).
 DC_CURRENT = 20e-6
-MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods
+MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods; at 1/40 the trapezoidal rule left the phase
+                            # drifting by 14% and the linearity check at 32% (dev run at tt, 2026-12-25)
 PLAN_FREQUENCY_HZ = 2.44e9
 LOWEST_FREQUENCY_HZ = 2.1e9  # sizes the kick runs
 WORKERS = 2
@@ -80,7 +83,8 @@ def settled_runs(setup, code):
 def kicked_runs(setup, code, kick_times, charge, linearity_scale=None):
     """One run for each kicked net with a kick at every phase, and one at a larger charge on tankp."""
     tag = f"code{code}"
-    tstop = run_length()
+    # The last reading ends one kick spacing after the last kick; the reference run covers it.
+    tstop = kick_times[-1] + 1.25 * float(min(b - a for a, b in zip(kick_times[:-1], kick_times[1:])))
 
     def kicks(net, scale=1.0):
         sources = {other: [] for other in setup.kicked}
