@@ -221,9 +221,11 @@ that has not been made yet is marked as such.
        2388.94 MHz at 1 ps, so the tune bench read about 0.18% low, too much under a 0.5%
        model-agreement row.
      - medium
-     - The tune bench runs at 2 ps, where halving the step moves the frequency by 0.023%, and reads
-       24 periods from 9 ns, which agrees with the old 20 to 45 ns window within 0.003%.
-     - `make step-study`, recorded in the note on records; tune bench at 2 ps
+     - The tune bench ran at 2 ps, where halving the step moved the frequency by 0.023%, and reads
+       24 periods from 9 ns, which agrees with the old 20 to 45 ns window within 0.003%. Every bench
+       now integrates by the trapezoidal rule, which reads the same frequency at twice the step: the
+       tune bench runs at 4 ps, where halving the step moves it by 0.022% (step study on commit 8956199).
+     - `make step-study`, recorded in the note on records; tune bench at 4 ps
    * - 23
      - Crossings. The three sign-off corners do not reach fast and hot at low supply, slow and cold at
        high supply, passives against transistors, or the sf and fs corners.

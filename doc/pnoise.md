@@ -11,31 +11,38 @@ the command bench `pnoise`, and it prints `pn_1mhz_dbc`, the worse of bank codes
 
 ## Testbench
 
-The testbench holds lirano_core, lirano_ind and lirano_tail from the netlist that signoff passes.
-Every pin is driven the way the other benches drive it:
+The testbench holds lirano_core, lirano_ind and lirano_tail from the netlist that signoff passes, with
+both output buffers running (50 fF on each output) and the detector between decisions as the tank's
+load. Every pin is driven the way the other benches drive it:
 
 | Pin | Drive |
 |---|---|
 | VDD | {vdd} |
 | WAKE | {vdd} through 1 kOhm |
-| SETTLE | {vdd} through 1 kOhm, falling to 0 at 30 ns with a 100 ps edge |
+| SETTLE | {vdd} through 1 kOhm, falling to 0 at 15 ns with a 100 ps edge |
 | IBIAS | 100 uA from a kit PMOS mirror (sg13_lv_pmos, junction areas given) |
 | VBIAS | 1.0 V through 10 kOhm |
 | VTUNE | 0.6 V through 1 kOhm |
 | B2, B1, B0 | {vdd} or 0 through 1 kOhm |
 
 A symmetric circuit in ngspice starts only from round-off, so a 100 ps triangular current pulse of
-0.17 fC goes into TANKP at 20 ns. That is about 40 uV on the tank, the size of its kT/C noise. The
-outputs of lirano_buf and lirano_det do not load the tank here, because the bench's netlist holds only
-the three cells it lists.
+0.3 pC goes into TANKP at 5 ns. It starts the tank at about 80% of its settled swing, and 20 ns later
+the envelope and the frequency have settled (a 40 uV seed, which the bench used before, left the tank
+growing until about 45 ns). What the runs share is the settled oscillation, not its start.
+
+Every transient integrates by the trapezoidal rule with steps of at most T/80 and a relative
+tolerance of 1e-3. Gear's rule at the same step, which the bench used before, gave the same total
+within 0.01 dB but a linearity check of 5.5% and phase drifts of up to 6% (CI run on commit 8e02270),
+and the trapezoidal rule at T/40 gave 32% and 14% (dev run at tt), so the step stays at T/80.
 
 ## Steps for each code
 
-1. An unkicked transient of 100 ns plus the kick train. The envelope must have settled at 100 ns (the
+1. An unkicked transient of 40 ns plus the kick train. The envelope must have settled at 40 ns (the
    amplitude moves by less than 1% over the last 20 ns and to the end of the run), otherwise the bench
-   fails. The period T comes from the zero crossings of v(TANKP, TANKN) between 80 and 100 ns.
+   fails. The period T comes from the zero crossings of v(TANKP, TANKN) between 20 and 40 ns.
 2. One transient for each kicked net with 16 charge kicks. Kick k lands at phase k/16 of the cycle,
-   counted from a rising zero crossing of v(TANKP, TANKN), and 16 periods after the previous kick.
+   counted from a rising zero crossing of v(TANKP, TANKN), and 12 periods after the previous kick. The
+   run ends 1.25 kick spacings after the last kick.
    Each kick is a 10 ps triangle of 0.4% of the tank's q_max. Its phase step is the change in the
    phase of v(TANKP, TANKN) against the unkicked run, read from interpolated rising and falling zero
    crossings over 2 ns that end half a period before the next kick. The kicked nets are TANKP, TANKN,
@@ -45,8 +52,9 @@ the three cells it lists.
    kicked as well (`KICK_PAIR_GATES` in `tools/isf/bench.py`). Only the gate rppd use their ISF, and a
    tt run with the gates kicked put those two resistors at -140.6 dBc/Hz each, 30 dB below the total,
    so the default leaves them out and saves two runs a code.
-3. One short transient for each kicked net with a static 2 uA injected into it. The frequency shift
-   gives the mean of that net's ISF (see below).
+3. Two short transients for each kicked net, with a static +20 uA and -20 uA injected into it. The
+   frequency difference gives the mean of that net's ISF (see below). A one-sided 2 uA step, which the
+   bench used before, moved the frequency by less than two runs can differ in their settling.
 4. Four short transients with VTUNE and VBIAS stepped by +-20 mV give the frequency sensitivities.
 5. One `.noise` deck holds each noise source alone, biased by DC sources at its terminal voltages at
    each of the 16 phases (read from the unkicked run), together with the testbench at its operating
@@ -67,7 +75,8 @@ that.
 A kick's slow tail (the amplitude recovering and the gate bias settling through its rppd) outlasts
 the kick spacing. The tail only moves the mean of h, and at 1 MHz offset a noise current looks
 static, so the tool replaces the mean of the kicked h by 2 pi df/dI from the static injection of step 3. On
-a test circuit, kicks 40 periods apart gave the same totals as kicks 20 periods apart within 0.05 dB.
+a test circuit, kicks 40 periods apart gave the same totals as kicks 20 periods apart within 0.05 dB,
+and on the macro at tt kicks 12 and 16 periods apart gave totals within 0.01 dB (dev runs, 2026-12-25).
 The bench prints, on stderr, how far the phase still drifts within each reading window. The
 linearity is checked once per corner on TANKP of code 0 with kicks twice as large, and the bench
 prints the largest change of h as `isf_linearity_pct`.

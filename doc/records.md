@@ -7,23 +7,28 @@ tools/record_table.py from what the runs printed.
 
 ## Time step of the frequency benches
 
-Gear integration shifts an oscillator's frequency down by roughly (omega h)^2/3, so at 2.4 GHz a 5 ps
-step reads about 0.2% low. That is too much error under a 0.5% model-agreement row, so we reran the tune
-bench's circuit at code 4 and VTUNE 0.6 V (tt) at three steps, reading the frequency over 24 periods
-from about 10 ns, as the tune bench now does, and over 50 periods from 20 ns, as it did before.
+Every bench integrates by the trapezoidal rule. Gear's second order, which the benches used before,
+shifts an oscillator's frequency down by roughly (omega h)^2/3 and damps its amplitude; the
+trapezoidal rule shifts it by about (omega h)^2/12 and keeps the amplitude, so it reads the same
+frequency at twice the step. We reran the tune bench's circuit at code 4 and VTUNE 0.6 V (tt) at four
+steps, reading the frequency over 24 periods from about 10 ns, as the tune bench does, and over 50
+periods from about 20 ns.
 
 | Step | Frequency, 10 to 20 ns (MHz) | Frequency, 20 to 41 ns (MHz) | Below the 1 ps figure |
 |---|---|---|---|
-| 5 ps | 2384.62 | 2384.65 | 0.18% |
-| 2 ps | 2388.33 | 2388.40 | 0.023% |
-| 1 ps | 2388.88 | 2388.94 | |
+| 8 ps | 2403.77 | 2403.82 | 0.11% |
+| 4 ps | 2405.72 | 2405.76 | 0.029% |
+| 2 ps | 2406.26 | 2406.30 | 0.006% |
+| 1 ps | 2406.41 | 2406.44 | |
 
-Run: `make step-study` on commit 30495fa, 2026-12-25 (records/step.sp, schematic, tt).
+Run: `make step-study` on commit 8956199, 2026-12-25 (records/step.sp, core extracted, tt).
 
-The tune bench therefore runs at 2 ps, where halving the step moves the frequency by 0.023%, within the
-0.05% that we allow. The shorter window reads the same frequency as the old one within 0.003%, so the
-bench costs about what it did at 5 ps. The top bench keeps 5 ps, because its only frequency figure is
-the output check against the tank (1%), and its period is read against the tank in the same run.
+The tune bench therefore runs at 4 ps, where halving the step moves the frequency by 0.022%, within the
+0.05% that we allow; it did the same at 2 ps with Gear (0.023%, `make step-study` on commit 30495fa,
+schematic). The top bench's only frequency figure is the output check against the tank (1%), read in
+the same run, and its step is mostly set by the outputs' edges, so it runs with a 10 ps limit at a
+relative tolerance of 1e-3. The startup bench and core_osc read a swing, not a frequency, and run
+with a 20 ps limit (the check is beside the startup bench's tran line).
 
 ## Crossings
 
