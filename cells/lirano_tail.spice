@@ -108,6 +108,10 @@ XMTC TAIL gc z VSS sg13_lv_nmos w=320u l=0.13u ng=64 as=62.3p ad=60.8p ps=355u p
 XCLC gc wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCLM gm wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCLT gtail wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* When EN falls, gm and gc falling pulled hc, between the off boost switch XHNE and
+* its cascode, to -0.35 V, and cold it stayed there with XHN and XHNC off: 1.67 V
+* across XHNE, whose drain XHOF holds at VDD (top bench at ss, 1.32 V, -40 C).
+XCLH hc wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Wire load estimates
 CWG gtail VSS 5f

@@ -18,8 +18,9 @@ crossings: build
 	mkdir -p $(RECORDS)
 	signoff sim records/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
 		--out $(RECORDS)/crossings | tee $(RECORDS)/crossings.log
-	python3 tools/record_table.py $(RECORDS)/crossings.log f_min_ghz f_max_ghz step_max_pct range_min_pct \
-		v_stress_max_v vpp_diff_mv trip_late trip_early t_ready_ns errors i_ua pm_deg failure
+	python3 tools/record_table.py --runs $(RECORDS)/crossings f_min_ghz f_max_ghz step_max_pct range_min_pct \
+		overlap_min_pct v_stress_max_v vpp_min_mv vpp_diff_mv trip_late trip_early t_ready_ns errors duty_pct \
+		out_pulse_min_pct out_peak_min_v i_ua pm_deg failure
 
 inversion:
 	python3 tools/inversion.py --jobs $(RECORD_JOBS) | tee build/inversion.md
@@ -31,4 +32,5 @@ wake-phase: build
 	mkdir -p $(RECORDS)
 	signoff sim signoff/lirano.toml top top_weak --corner slow --at ten=$(EN_TIMES) -j $(RECORD_JOBS) \
 		--out $(RECORDS)/wake_phase | tee $(RECORDS)/wake_phase.log
-	python3 tools/record_table.py $(RECORDS)/wake_phase.log t_ready_ns amp_ready_pct t_cross_ns t_trip_ns errors failure
+	python3 tools/record_table.py --runs $(RECORDS)/wake_phase t_ready_ns amp_ready_pct t_cross_ns t_trip_ns \
+		errors out_pulse_min_pct out_peak_min_v failure

@@ -56,3 +56,29 @@ def test_log_without_results_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(OSError):
         record_table.read(str(tmp_path / "none.log"))
+
+
+def write_run(root, bench, where, text):
+    folder = root / "spec" / bench / where
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_run_folders_give_every_echoed_figure(tmp_path):
+    write_run(tmp_path, "top_weak", "slow_ten_7.45e-08", "Note: x\nt_ready_ns = 176.34\nerrors = 0\n")
+    write_run(tmp_path, "top", "slow_ten_5.07e-08", "t_ready_ns = 149.34\nmeas = a b\n")
+    rows = record_table.read_runs(str(tmp_path))
+    assert rows == [("top", "slow_ten_5.07e-08", {"t_ready_ns": "149.34"}),
+                    ("top_weak", "slow_ten_7.45e-08", {"t_ready_ns": "176.34", "errors": "0"})]
+
+
+def test_run_without_figures_is_a_failure(tmp_path):
+    write_run(tmp_path, "tune", "ss_1v32_m40c", "run code 0 vtune 0.1 f_ghz 2.19\n")
+    rows = record_table.read_runs(str(tmp_path))
+    assert rows[0][2] == {"failure": "no figures in run.log (the run did not finish)"}
+
+
+def test_folder_without_runs_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(ValueError, match="no run folders"):
+        record_table.read_runs(str(tmp_path))

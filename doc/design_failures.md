@@ -338,3 +338,39 @@ Fix: the bench injects +20 and -20 uA into each net and takes the mean ISF from 
 two frequencies, as it already did for the bias sensitivities. Every phase-noise figure before commit
 of this fix, including the slow-corner figures in 'Phase noise at slow on the extracted core', rests
 on the one-sided 2 uA step.
+
+## Output runt when the retiming flip-flop met READY's edge (open)
+
+The EN-phase sweep at slow (`make wake-phase` on commit 8956199) gave, at code 7 with EN 21 ns after a
+REFCLK edge, a first OUTN pulse 99.6 ps wide (21.8% of the period) that peaked at 0.76 V; the six other
+phases gave at least 46.1%. The bench's own checks still counted no error, so only the pulse figure
+showed it. In a rerun of that case with the retiming nodes saved (dev deck, 2026-12-25): READY rises
+in about 250 ps, and the buffer's one flip-flop took it on a falling edge of square while it stood
+near 0.9 V. The master node then hung near 0.87 V for about 250 ps, longer than the half period before
+the first latch closed, so that latch and the second one passed a level near 0.87 V to en. When square
+rose, the NAND's switching pulled the weakly kept en down to 0.63 V, and the output rose only part way.
+
+Cause: the comment beside the retiming stages claims a whole period for the flip-flop to settle, but
+the first latch takes its output half a period after the flip-flop samples; READY's slow edge widens
+the window in which the flip-flop samples a level between the rails; and the flip-flop's clock, two
+small inverters behind square, lags square by about 125 ps at slow.
+
+Tried and not adopted (dev runs, 2026-12-25): two inverters to sharpen READY and a second flip-flop on
+the same clock gave a whole-height first pulse, but 42.5% wide, since en still rose late in the low
+phase; two inverters buffering en made it 41.9%; with the clock inverters at 2/4 um the case gave 46.98%
+and 1.104 V. That version then failed at two crossings where the buffer as built does not: at ss,
+1.08 V, 85 C its first pulse was 40.1% (44.7% as built), and at ss, 1.08 V, -40 C with bcs passives
+OUTN stayed high for 6 ns after EN fell. The buffer keeps the one flip-flop, and the case stands open
+in signoff/pending (output_retiming) with the duty-cycle miss of the crossings run: the retiming
+needs its timing worked out stage by stage, half a period each at the slowest crossing.
+
+## Boost switch overstressed in sleep when cold
+
+The crossings run (`make crossings` on commit 8956199) gave 1.669 V as the largest terminal voltage of
+the top bench at ss, 1.32 V, -40 C, against the model card's 1.6 V. A rerun with the tail's nodes saved
+(dev deck) put it across XHNE, the boost source's switch, from EN falling on: its drain hp is held at
+VDD by XHOF while the boost is off, and when the mirror gates gm and gc fell they pulled hc, between
+XHNE and its cascode XHNC, to -0.35 V. Cold, nothing brought it back, because XHN and XHNC were off;
+it was still -0.30 V 10 ns later (1.62 V).
+
+Fix: an NMOS clamp holds hc at VSS in sleep, as the mirror gates already are.
