@@ -264,3 +264,24 @@ that has not been made yet is marked as such.
      - medium
      - +-20 uA injections, the mean ISF from the difference of the two frequencies.
      - phase_noise at every corner with the new estimate
+   * - 28
+     - Boost switch overstressed in sleep when cold: 1.669 V across XHNE at ss, 1.32 V, -40 C (crossings
+       run on commit 8956199), its source node left at -0.35 V when EN fell.
+     - medium
+     - An NMOS clamp holds that node at VSS in sleep.
+     - stress_top at the sign-off corners; the crossings' top bench rerun on commit a0793e7 (note on
+       records)
+   * - 29
+     - Output runt at one EN phase: the retiming flip-flop met READY's slow edge at slow, code 7, EN 21 ns
+       after the edge, and the first OUTN pulse left 21.8% wide at 0.76 V (EN-phase sweep on 8956199);
+       the first pulse was 44.7% at ss, 1.08 V, 85 C (crossings).
+     - high
+     - Open. A second flip-flop, a sharpened READY and faster clock inverters mended the case but failed
+       two crossings, so they were not adopted (doc/design_failures.md).
+     - signoff/pending output_retiming; out_pulse_min at the sign-off corners
+   * - 30
+     - Output duty 71.8% at ss, 1.08 V, -40 C with bcs passives (2.562 GHz at code 4, crossings run on
+       8956199); the row out_pulse_min counts high pulses only.
+     - medium
+     - Open, not analysed yet.
+     - signoff/pending output_duty_cold

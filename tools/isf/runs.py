@@ -20,7 +20,7 @@ PHASES = 16
 # the tail) the slopes agreed within 6%, and +20 and -20 uA within 2% (dev runs at fast, code 0, 2026-12-25).
 DC_CURRENT = 20e-6
 MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods; at 1/40 the trapezoidal rule left the phase
-                            # drifting by 14% and the linearity check at 32% (dev run at tt, 2026-12-25)
+                            # drifting by up to 14.5% and the linearity check at 32.4% (dev run at tt, 2026-12-25)
 PLAN_FREQUENCY_HZ = 2.44e9
 LOWEST_FREQUENCY_HZ = 2.1e9  # sizes the kick runs
 WORKERS = 2

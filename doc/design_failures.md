@@ -374,3 +374,14 @@ XHNE and its cascode XHNC, to -0.35 V. Cold, nothing brought it back, because XH
 it was still -0.30 V 10 ns later (1.62 V).
 
 Fix: an NMOS clamp holds hc at VSS in sleep, as the mirror gates already are.
+
+## Output duty at the slow, cold, fast-passive crossing (open)
+
+The crossings run (`make crossings` on commit 8956199) gave the top bench at ss, 1.08 V, -40 C with bcs
+passives an output duty of 71.8% (high pulses of 282 ps in a 390 ps period at 2.562 GHz, code 4): the
+bench's 40 to 60% check counted one error. The other eight crossings gave 47.2 to 49.6%. The project
+row out_pulse_min reads only high pulses, so it read 45.0% there and did not show it. Not analysed yet:
+the likely place is the AC-coupled self-biased inverter and the squaring inverter, whose trip points
+must agree at the highest frequency with the slowest devices; the top bench runs code 4 only, so the
+sign-off corner slow at code 0 (2.57 GHz) has not been run either. It stands in signoff/pending as
+output_duty_cold.

@@ -152,7 +152,8 @@ testbench's `.noise` enters as a drain current gm(x) v_g, slow against the carri
 The JSON also splits the bias group into the VTUNE pin, the varactor gates and the pair gates. These
 parts are correlated, so they do not add up to the group.
 
-One corner takes about 300 s of ngspice CPU time at tt (2 min 45 s on two workers).
+In the clean-clone CI run on commit a0793e7 one corner took 2208 to 2458 s of ngspice CPU time (fast and
+slow) and 27 to 30 minutes on two workers, the longest bench of that run.
 The bench also writes `pnoise.json` in its work folder with every h, Gamma, sensitivity and source.
 It exits non-zero, and prints no figure, when a run fails, a file or node is missing, a number does
 not parse, the oscillation has not settled or a figure cannot be formed.
