@@ -23,7 +23,7 @@ MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods; at 1/40 the trap
                             # drifting by up to 14.5% and the linearity check at 32.4% (dev run at tt, 2026-12-25)
 PLAN_FREQUENCY_HZ = 2.44e9
 LOWEST_FREQUENCY_HZ = 2.1e9  # sizes the kick runs
-WORKERS = 2
+WORKERS = 3                 # ngspice runs at once, one thread each: the bench was the longest of CI at two
 
 BIAS_STEPS = (("vtune_up", VTUNE + STEP_V, VBIAS), ("vtune_down", VTUNE - STEP_V, VBIAS),
               ("vbias_up", VTUNE, VBIAS + STEP_V), ("vbias_down", VTUNE, VBIAS - STEP_V))

@@ -60,7 +60,7 @@ and the trapezoidal rule at T/40 gave 32% and 14% (dev run at tt), so the step s
    each of the 16 phases (read from the unkicked run), together with the testbench at its operating
    point for the bias-network noise.
 
-Both codes run the same steps. Never more than two ngspice processes run at once, each on one thread.
+Both codes run the same steps. Never more than three ngspice processes run at once, each on one thread.
 
 ## ISF
 
