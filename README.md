@@ -45,13 +45,15 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit a0793e7, 2026-12-25, started 18:03 UTC, empty HOME, the
+The last clean-clone run of `.ci/run` (commit b62ef0d, 2026-12-25, started 18:51 UTC, empty HOME, the
 machine otherwise idle) passed: SIGNOFF PASS lirano_core (drc, lvs, pex, core_oscillates and the layout
 fault) and SIGNOFF OPEN lirano, 31 of 37 spec items met and the planted tail fault caught; the six
 items that failed are the rows with no bench yet (model, logic bench, reset test, flow), all in
-signoff/pending. CI wall time 1955 s and 236 CPU-minutes on 8 cores (235.4 user, 0.9 system), against
+signoff/pending. CI wall time 1895 s and 234 CPU-minutes on 8 cores (233.4 user, 0.8 system), against
 the 30 minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending); the ISF estimate took
-115 of them (ngspice CPU time that it printed, 37 to 41 a corner).
+116 of them (ngspice CPU time that it printed, 37 to 41 a corner). The run before it, on commit a0793e7
+(two ISF workers instead of three, the circuit the same), gave the same figures in 1955 s and 236
+CPU-minutes.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
 multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are

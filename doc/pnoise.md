@@ -153,7 +153,8 @@ The JSON also splits the bias group into the VTUNE pin, the varactor gates and t
 parts are correlated, so they do not add up to the group.
 
 In the clean-clone CI run on commit a0793e7 one corner took 2208 to 2458 s of ngspice CPU time (fast and
-slow) and 27 to 30 minutes on two workers, the longest bench of that run.
+slow) and 27 to 30 minutes on two workers, the longest bench of that run; on commit b62ef0d, with three
+workers, 2246 to 2480 s and 25 to 26 minutes.
 The bench also writes `pnoise.json` in its work folder with every h, Gamma, sensitivity and source.
 It exits non-zero, and prints no figure, when a run fails, a file or node is missing, a number does
 not parse, the oscillation has not settled or a figure cannot be formed.
