@@ -103,10 +103,13 @@ XM4P square drain3 vddd VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=
 * READY retimed to the output
 * READY is asynchronous to the tank and its edge is slow. A flip-flop takes
 * it on a falling edge of square, a latch open while square is high passes it
-* on, and a second latch open while square is low drives en. en then changes
-* only early in a low phase, with a whole period for the flip-flop to settle,
-* and every pulse leaves whole. These stages stay on the real rail to keep
-* their state in sleep, where square is held low.
+* on, and a second latch open while square is low drives en, so that en
+* changes in a low phase. The first latch takes the flip-flop's output half a
+* period after it samples, not a whole one: at slow, code 7, with EN 21 ns
+* after a REFCLK edge, the flip-flop hung on READY's slow edge and a 0.76 V
+* runt left (EN-phase sweep on commit 8956199; open, doc/design_failures.md).
+* These stages stay on the real rail to keep their state in sleep, where
+* square is held low.
 XMSQ square stop VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The latches are clocked by square and by one inverse of it, and the
 * flip-flop through two more inverters, so square keeps sharp edges.

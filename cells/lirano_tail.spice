@@ -110,7 +110,8 @@ XCLM gm wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCLT gtail wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * When EN falls, gm and gc falling pulled hc, between the off boost switch XHNE and
 * its cascode, to -0.35 V, and cold it stayed there with XHN and XHNC off: 1.67 V
-* across XHNE, whose drain XHOF holds at VDD (top bench at ss, 1.32 V, -40 C).
+* across XHNE, whose drain XHOF holds at VDD (top bench at ss, 1.32 V, -40 C,
+* crossings run on commit 8956199; 1.555 V with this clamp on commit a0793e7).
 XCLH hc wakeb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Wire load estimates

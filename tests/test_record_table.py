@@ -78,6 +78,12 @@ def test_run_without_figures_is_a_failure(tmp_path):
     assert rows[0][2] == {"failure": "no figures in run.log (the run did not finish)"}
 
 
+def test_run_folder_without_log_is_a_failure(tmp_path):
+    (tmp_path / "spec" / "top" / "slow").mkdir(parents=True)
+    rows = record_table.read_runs(str(tmp_path))
+    assert rows == [("top", "slow", {"failure": "no run.log (the run did not start)"})]
+
+
 def test_folder_without_runs_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(ValueError, match="no run folders"):

@@ -45,8 +45,11 @@ def read_runs(folder):
         if not os.path.isdir(os.path.join(spec, bench)):
             continue
         for where in sorted(os.listdir(os.path.join(spec, bench))):
+            if not os.path.isdir(os.path.join(spec, bench, where)):
+                continue
             log = os.path.join(spec, bench, where, "run.log")
             if not os.path.isfile(log):
+                rows.append((bench, where, {"failure": "no run.log (the run did not start)"}))
                 continue
             figures = {}
             with open(log, errors="replace") as handle:

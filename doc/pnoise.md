@@ -32,7 +32,7 @@ growing until about 45 ns). What the runs share is the settled oscillation, not 
 
 Every transient integrates by the trapezoidal rule with steps of at most T/80 and a relative
 tolerance of 1e-3. Gear's rule at the same step, which the bench used before, gave the same total
-within 0.01 dB but a linearity check of 5.5% and phase drifts of up to 6% (CI run on commit 8e02270),
+within 0.01 dB but a linearity check of 5.5% and phase drifts of up to 6.4% (CI run on commit 8e02270),
 and the trapezoidal rule at T/40 gave 32% and 14% (dev run at tt), so the step stays at T/80.
 
 ## Steps for each code

@@ -3,9 +3,9 @@
 These runs are too long for CI or look at cases beside the three sign-off corners. Each is a make
 target (mk/records.mk) that runs `signoff sim` on records/records.toml, which includes the sign-off
 configuration and adds the crossing corners and two record benches. The crossings and EN-phase tables
-below were made with tools/record_table.py from the figures that each bench echoed into its run log,
-and arranged by crossing with the same script's reader; the step-study table from the lines that the
-step deck printed.
+below come from the figures that each bench echoed into its run log, read by tools/record_table.py
+--runs; the by-crossing tables were arranged from that reader's rows by a short script that is not
+kept. The step-study table comes from the lines that the step deck printed.
 
 ## Time step of the frequency benches
 
