@@ -53,7 +53,8 @@ signoff/pending. CI wall time 1895 s and 234 CPU-minutes on 8 cores (233.4 user,
 the 30 minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending); the ISF estimate took
 116 of them (ngspice CPU time that it printed, 37 to 41 a corner). The run before it, on commit a0793e7
 (two ISF workers instead of three, the circuit the same), gave the same figures in 1955 s and 236
-CPU-minutes.
+CPU-minutes, and the run after it, on commit 9f9d3cd (comments, docs and the records table only), the
+same figures in 1962 s and 240 CPU-minutes.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
 multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are
