@@ -39,7 +39,10 @@ set num_threads=1
 save v(tankp) v(tankn) v(trip) v(wake) v(xdet.hold) v(xdet.ref)
 * Trapezoidal steps of at most 20 ps, about 20 a period: the swing read 0.07% above a 10 ps run, and
 * TRIP the same (dev runs, sample 1, 2026-12-25: 501.03 against 500.69 mV at slow, 604.93 against
-* 604.59 mV at fast). At fast the truncation error holds the step below 10 ps anyway.
+* 604.59 mV at fast). At fast the truncation error holds the step below 10 ps anyway. At reltol 1e-3
+* the run takes 0.85 times as long as at 1e-4, the swing moved by 0.03% and the trip margins by under
+* 0.03 mV (dev runs at slow, sample 1, 2026-12-25: 500.82 against 500.69 mV, 36.16 against 36.13 mV).
+option reltol=1e-3
 tran 20p 155n 0 20p
 let vd = v(tankp) - v(tankn)
 meas tran twake when v(wake)=0.5 rise=1

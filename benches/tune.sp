@@ -7,7 +7,8 @@
 * The macro is awake from the start, as it is long after READY: the operating
 * point then holds the settled tail-filter charge, which a short SETTLE pulse
 * would not reach through the 10 us filter. A 0.2 pC kick starts the
-* tank near its final swing, so the frequency is read over 24 periods from 9 ns on.
+* tank near its final swing, so the frequency is read over 12 periods from 9 ns on: every frequency
+* of the 28 runs read within 0.005% of a 24-period reading (dev runs at tt, 2026-12-25).
 vtunesrc vtsrc 0 {vtune}
 rtunesrc vtsrc vtune 1k
 vb2 b2src 0 {vdd*floor(code/4)}
@@ -60,12 +61,15 @@ foreach c 0 1 2 3 4 5 6 7
       reset
       save v(tankp) v(tankn)
 .include benches/stress/tune_save.inc
-      * Trapezoidal at 4 ps reads the frequency within 0.03% of a 1 ps run (step study in doc/).
-      tran 4p 22n 9n 4p
+      * Trapezoidal at 4 ps reads the frequency within 0.03% of a 1 ps run (step study in doc/). At
+      * reltol 1e-3 the run takes 0.9 times as long as at 1e-4, and every frequency of the 28 runs
+      * moved by at most 0.002% (dev runs at tt, 2026-12-25).
+      option reltol=1e-3
+      tran 4p 16.5n 9n 4p
       let vd = v(tankp) - v(tankn)
       meas tran tfirst when vd=0 rise=2
-      meas tran tlast when vd=0 rise=26
-      let fnow = 24/(tlast - tfirst)
+      meas tran tlast when vd=0 rise=14
+      let fnow = 12/(tlast - tfirst)
       * A tank that did not start rings down from the kick at its own frequency: the swing tells.
       meas tran vppnow pp vd from=$&tfirst to=$&tlast
       let vpp_min = vpp_min + (vppnow - vpp_min) * (vppnow lt vpp_min)

@@ -18,15 +18,16 @@ class Oscillation:
     def __init__(self, setup, code, settled):
         self.code = code
         tag = f"code{code}"
-        window = (runs.SETTLE_S - 20e-9, runs.SETTLE_S)
+        window = (runs.SETTLE_S - runs.READ_S, runs.SETTLE_S)
+        middle = runs.SETTLE_S - runs.READ_S / 2
         time, diff = runs.differential(settled.reference)
         self.reference = (time, diff)
         self.t_period = waveform.period(time, diff, *window)
         self.frequency = 1 / self.t_period
 
-        late = waveform.amplitude(time, diff, runs.SETTLE_S - 10e-9, runs.SETTLE_S)
-        early = waveform.amplitude(time, diff, runs.SETTLE_S - 20e-9, runs.SETTLE_S - 10e-9)
-        final = waveform.amplitude(time, diff, settled.tstop - 10e-9, settled.tstop)
+        late = waveform.amplitude(time, diff, middle, runs.SETTLE_S)
+        early = waveform.amplitude(time, diff, window[0], middle)
+        final = waveform.amplitude(time, diff, settled.tstop - runs.READ_S / 2, settled.tstop)
         if late < 0.05:
             raise IsfError(f"{tag}: no oscillation (differential amplitude {late:.3g} V)")
         drift = max(abs(late - early), abs(final - late)) / late

@@ -5,9 +5,9 @@ IND_PORTS = ["tankp", "tankn", "vdd"]
 TAIL_PORTS = ["vdd", "0", "ibias", "wake", "settle", "tail"]
 
 # A start kick of 0.3 pC, single-ended on tankp, starts the tank at about 80% of its settled swing,
-# so that the envelope and the frequency settle within 20 ns of it (the settling itself, not a
+# so that the envelope and the frequency settle within 10 ns of it (the settling itself, not a
 # start-up from noise, is what the runs share; dev run at tt, code 0, 2026-12-25: 385.2 mV at 20-30 and
-# 385.1 mV at 30-40 ns, where a 40 uV seed at 20 ns settled only after 45 ns).
+# 385.1 mV at 30-40 ns, where a 40 uV seed at 20 ns settled only after 45 ns; see runs.SETTLE_S).
 SETTLE_LOW_NS = 15.0
 SEED_AT_NS = 5.0
 SEED_CHARGE = 0.3e-12

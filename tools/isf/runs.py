@@ -9,7 +9,12 @@ from . import harness, spice
 VTUNE = 0.6
 VBIAS = 1.0
 STEP_V = 0.02
-SETTLE_S = 40e-9           # end of the settling; every frequency is read over the 20 ns before it
+# End of the settling, and the window before it over which every frequency is read. With the 0.3 pC
+# start kick at 5 ns the envelope was within 0.2% of its final value from 15 ns on, and the frequency
+# within 0.003%, at tt code 0 and at slow code 7 (reference decks of the CI run on 9f9d3cd, run again
+# 2026-12-25); the 40 ns used before cost 12 ns more in every run (doc/pnoise.md).
+SETTLE_S = 28e-9
+READ_S = 13e-9
 # Periods between kicks. At 12 the phase still drifts by at most 4.3% of the largest kick step within a
 # reading window, against 2.1% at 16 (dev runs at tt, 2026-12-25), and the total moved by 0.01 dB.
 KICK_PERIODS = 12

@@ -26,9 +26,11 @@ load. Every pin is driven the way the other benches drive it:
 | B2, B1, B0 | {vdd} or 0 through 1 kOhm |
 
 A symmetric circuit in ngspice starts only from round-off, so a 100 ps triangular current pulse of
-0.3 pC goes into TANKP at 5 ns. It starts the tank at about 80% of its settled swing, and 20 ns later
+0.3 pC goes into TANKP at 5 ns. It starts the tank at about 80% of its settled swing, and 10 ns later
 the envelope and the frequency have settled (a 40 uV seed, which the bench used before, left the tank
-growing until about 45 ns). What the runs share is the settled oscillation, not its start.
+growing until about 45 ns). In the reference decks of the CI run on commit 9f9d3cd, run again and read in 5 ns
+windows, the envelope was within 0.2% of its final value and the frequency within 0.003% from 15 ns
+on at tt, code 0 and at slow, code 7. What the runs share is the settled oscillation, not its start.
 
 Every transient integrates by the trapezoidal rule with steps of at most T/80 and a relative
 tolerance of 1e-3. Gear's rule at the same step, which the bench used before, gave the same total
@@ -37,9 +39,13 @@ and the trapezoidal rule at T/40 gave 32% and 14% (dev run at tt), so the step s
 
 ## Steps for each code
 
-1. An unkicked transient of 40 ns plus the kick train. The envelope must have settled at 40 ns (the
-   amplitude moves by less than 1% over the last 20 ns and to the end of the run), otherwise the bench
-   fails. The period T comes from the zero crossings of v(TANKP, TANKN) between 20 and 40 ns.
+1. An unkicked transient of 28 ns plus the kick train. The envelope must have settled at 28 ns (the
+   amplitude of 21.5 to 28 ns differs by less than 1% from that of 15 to 21.5 ns and from that of the
+   last 6.5 ns of the run), otherwise the bench fails. The period T comes from the zero crossings of
+   v(TANKP, TANKN) between 15 and 28 ns. Until commit a546150 the settling took 40 ns and the reading
+   20 ns; the estimate at tt moved from -110.47 to -110.45 dBc/Hz, each group by at most 0.06 dB, and
+   the ngspice CPU time fell from 2328 s (CI run on 9f9d3cd, eight cores busy) to 1383 s (dev run,
+   five busy).
 2. One transient for each kicked net with 16 charge kicks. Kick k lands at phase k/16 of the cycle,
    counted from a rising zero crossing of v(TANKP, TANKN), and 12 periods after the previous kick. The
    run ends 1.25 kick spacings after the last kick.
