@@ -44,12 +44,11 @@ class Oscillation:
 
         # A kick's slow tail (amplitude recovery, gate bias through rppd)
         # outlasts the kick spacing, so each net's mean ISF comes from the
-        # frequency difference under small static currents of either sign instead.
+        # frequency change under a small static current instead.
         self.mean_h = {}
-        for net, (up, down) in zip(setup.kicked, settled.injected):
-            f_up = 1 / waveform.period(*runs.differential(up), *window)
-            f_down = 1 / waveform.period(*runs.differential(down), *window)
-            self.mean_h[net] = 2 * math.pi * (f_up - f_down) / (2 * runs.DC_CURRENT)
+        for net, injected in zip(setup.kicked, settled.injected):
+            f_injected = 1 / waveform.period(*runs.differential(injected), *window)
+            self.mean_h[net] = 2 * math.pi * (f_injected - self.frequency) / runs.DC_CURRENT
 
         omega = 2 * math.pi * self.frequency
         self.q_max = (self.amplitude / 2) / (omega ** 2 * setup.inductance)

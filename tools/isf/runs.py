@@ -19,10 +19,13 @@ READ_S = 13e-9
 # reading window, against 2.1% at 16 (dev runs at tt, 2026-12-25), and the total moved by 0.01 dB.
 KICK_PERIODS = 12
 PHASES = 16
-# Static injection, applied at +DC_CURRENT and at -DC_CURRENT, that gives each net's mean ISF from the
-# difference of the two frequencies. A one-sided 2 uA step at fast moved the frequency by about 60 kHz
-# while two runs that differ only in it can end their settling 40 kHz apart. At +-6 and +-20 uA (1.2% of
-# the tail) the slopes agreed within 6%, and +20 and -20 uA within 2% (dev runs at fast, code 0, 2026-12-25).
+# Static injection into each kicked net, whose frequency against the unkicked reference run (the same
+# deck until the source is added, read over the same window) gives the net's mean ISF. A 2 uA step at
+# fast moved the frequency by about 60 kHz while two runs that differ only in it can end their settling
+# 40 kHz apart. At +-6 and +-20 uA (1.2% of the tail) the slopes agreed within 6%, and +20 and -20 uA
+# within 2% (dev runs at fast, code 0, 2026-12-25). Against the +-20 uA pair the one-sided +20 uA slope
+# read 0.7% high on both tail nets; on the tank nets, whose means are 1/1700 of the tail's and move the
+# frequency by under 1 kHz, it read 11 and 14% off (dev run at tt, code 0, 2026-12-25). It saves four runs a code.
 DC_CURRENT = 20e-6
 MAX_STEP_PERIODS = 1 / 80   # transient step limit, in periods; at 1/40 the trapezoidal rule left the phase
                             # drifting by up to 14.5% and the linearity check at 32.4% (dev run at tt, 2026-12-25)
@@ -67,7 +70,7 @@ def differential(table):
 class Settled:
     reference: dict     # the free-running run, every saved net
     stepped: list       # tank only, one run for each of BIAS_STEPS
-    injected: list      # tank only, a pair of runs (+DC_CURRENT, -DC_CURRENT) for each kicked net
+    injected: list      # tank only, a run with +DC_CURRENT for each kicked net
     tstop: float
 
 
@@ -77,12 +80,11 @@ def settled_runs(setup, code):
     jobs = [(transient, (setup, code, f"{tag}_ref", tstop, None, VTUNE, VBIAS, setup.saved))]
     jobs += [(transient, (setup, code, f"{tag}_{name}", SETTLE_S, None, vtune, vbias))
              for name, vtune, vbias in BIAS_STEPS]
-    jobs += [(transient, (setup, code, f"{tag}_dc_{net}_{sign}", SETTLE_S, {net: scale * DC_CURRENT}))
-             for net in setup.kicked for sign, scale in (("up", 1.0), ("down", -1.0))]
+    jobs += [(transient, (setup, code, f"{tag}_dc_{net}", SETTLE_S, {net: DC_CURRENT}))
+             for net in setup.kicked]
     reference, *others = parallel(jobs)
     count = len(BIAS_STEPS)
-    injected = others[count:]
-    return Settled(reference, others[:count], list(zip(injected[0::2], injected[1::2])), tstop)
+    return Settled(reference, others[:count], others[count:], tstop)
 
 
 def kicked_runs(setup, code, kick_times, charge, linearity_scale=None):

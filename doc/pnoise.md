@@ -58,9 +58,14 @@ and the trapezoidal rule at T/40 gave 32% and 14% (dev run at tt), so the step s
    kicked as well (`KICK_PAIR_GATES` in `tools/isf/bench.py`). Only the gate rppd use their ISF, and a
    tt run with the gates kicked put those two resistors at -140.6 dBc/Hz each, 30 dB below the total,
    so the default leaves them out and saves two runs a code.
-3. Two short transients for each kicked net, with a static +20 uA and -20 uA injected into it. The
-   frequency difference gives the mean of that net's ISF (see below). A one-sided 2 uA step, which the
-   bench used before, moved the frequency by less than two runs can differ in their settling.
+3. One short transient for each kicked net, with a static +20 uA injected into it. Its frequency
+   against the unkicked run of step 1, read over the same window, gives the mean of that net's ISF
+   (see below). A 2 uA step, which the bench used before, moved the frequency by less than two runs
+   can differ in their settling. Until commit 6a76ff4 a second run at -20 uA made it a central
+   difference; the one-sided slope read 0.7% above it on TAIL and xtail.z and 11 and 14% off on TANKP
+   and TANKN, whose means are about 1/1700 of the tail's (dev run at tt, code 0, 2026-12-25). With
+   it the estimate at fast read -112.43 dBc/Hz against -112.44 in the CI run on commit 9f9d3cd, each
+   group within 0.1 dB, and the ngspice CPU time was 1234 s (`signoff sim` at fast, five cores busy).
 4. Four short transients with VTUNE and VBIAS stepped by +-20 mV give the frequency sensitivities.
 5. One `.noise` deck holds each noise source alone, biased by DC sources at its terminal voltages at
    each of the 16 phases (read from the unkicked run), together with the testbench at its operating
