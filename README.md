@@ -45,16 +45,14 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit b62ef0d, 2026-12-25, started 18:51 UTC, empty HOME, the
+The last clean-clone run of `.ci/run` (commit f572a76, 2026-12-25, started 21:22 UTC, empty HOME, the
 machine otherwise idle) passed: SIGNOFF PASS lirano_core (drc, lvs, pex, core_oscillates and the layout
 fault) and SIGNOFF OPEN lirano, 31 of 37 spec items met and the planted tail fault caught; the six
 items that failed are the rows with no bench yet (model, logic bench, reset test, flow), all in
-signoff/pending. CI wall time 1895 s and 234 CPU-minutes on 8 cores (233.4 user, 0.8 system), against
-the 30 minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending); the ISF estimate took
-116 of them (ngspice CPU time that it printed, 37 to 41 a corner). The run before it, on commit a0793e7
-(two ISF workers instead of three, the circuit the same), gave the same figures in 1955 s and 236
-CPU-minutes, and the run after it, on commit 9f9d3cd (comments, docs and the records table only), the
-same figures in 1962 s and 240 CPU-minutes.
+signoff/pending. CI wall time 1483 s and 175 CPU-minutes on 8 cores (174.6 user, 0.8 system), within
+the 30 minutes and 200 CPU-minutes that CI aims at; the ISF estimate took 82 of them (ngspice CPU time
+that it printed, 1590, 1760 and 1576 s at tt, slow and fast). The run before the ISF, tune and startup
+benches were shortened (commit 9f9d3cd) took 1962 s and 240 CPU-minutes.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
 multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are
@@ -65,24 +63,24 @@ tt, slow and fast:
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | core_oscillates, swing at 150 ns (mV) | at least 400 | 671.5 | 634.5 | 704.4 |
-| band_low, lowest frequency (GHz) | at most 2.4 | 2.2617 | 2.1864 | 2.3464 |
+| band_low, lowest frequency (GHz) | at most 2.4 | 2.2616 | 2.1864 | 2.3463 |
 | band_high, highest frequency (GHz) | at least 2.4835 | 2.6639 | 2.5725 | 2.7671 |
 | band_no_gap, smallest code overlap (%) | at least 0 | 6.40 | 5.85 | 7.02 |
 | code_step (%) | at most 2 | 1.33 | 1.40 | 1.21 |
 | fine_tune (%) | at least 2.5 | 7.32 | 6.70 | 7.96 |
-| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -110.47 | -112.96 | -112.44 |
-| phase_noise_stretch (dBc/Hz) | at most -115 (goal) | -110.47 (missed) | | |
+| phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -110.44 | -112.96 | -112.43 |
+| phase_noise_stretch (dBc/Hz) | at most -115 (goal) | -110.44 (missed) | | |
 | power (mW) | at most 9 | 4.41 | | |
 | wake_time, EN to READY (ns) | at most 250 | 149.3 | 149.3 | 149.2 |
 | wake_amplitude (%) | at least 90 | 99.0 | 98.7 | 99.7 |
 | wake_time_weakest, code 7 (ns) | at most 250 | 151.3 | 176.3 | 151.2 |
 | wake_amplitude_weakest (%) | at least 90 | 99.2 | 99.0 | 100.0 |
-| startup_mismatch, smallest of 30 samples (mV) | at least 400 | | 491.5 | |
+| startup_mismatch, smallest of 30 samples (mV) | at least 400 | | 491.7 | |
 | sleep_current (uA) | at most 2.0 | 0.0314 | 0.0010 | 1.485 |
 | buffer_stability, phase margin (deg) | at least 60 | 73.9 | 78.4 | 79.8 |
 | stress_top (V) | at most 1.6 | 1.416 | 1.292 | 1.546 |
 | stress_tune (V) | at most 1.6 | 1.412 | 1.273 | 1.551 |
-| tune_running, smallest swing (mV) | at least 200 | 573.6 | 522.9 | 624.0 |
+| tune_running, smallest swing (mV) | at least 200 | 572.4 | 522.3 | 622.4 |
 | out_pulse_min (%) | at least 45 | 47.2 | 47.8 | 47.6 |
 | out_peak_min (V) | 90% of VDD | 1.226 | 1.097 | 1.338 |
 | function, missed checks | 0 | 0 | 0 | 0 |

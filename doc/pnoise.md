@@ -165,7 +165,8 @@ parts are correlated, so they do not add up to the group.
 
 In the clean-clone CI run on commit a0793e7 one corner took 2208 to 2458 s of ngspice CPU time (fast and
 slow) and 27 to 30 minutes on two workers, the longest bench of that run; on commit b62ef0d, with three
-workers, 2246 to 2480 s and 25 to 26 minutes.
+workers, 2246 to 2480 s and 25 to 26 minutes; on commit f572a76, with 28 ns of settling and one
+injected run a net, 1576 to 1760 s and 18 to 19 minutes.
 The bench also writes `pnoise.json` in its work folder with every h, Gamma, sensitivity and source.
 It exits non-zero, and prints no figure, when a run fails, a file or node is missing, a number does
 not parse, the oscillation has not settled or a figure cannot be formed.
