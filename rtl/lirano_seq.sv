@@ -45,7 +45,8 @@ module lirano_seq (
     assign reset_n = sync[1];
 
     // TRIP register and ready counter
-    // The count restarts if TRIP drops before READY, so READY needs TRIP on five rising edges in a row.
+    // The count restarts when a low TRIP is registered, so READY needs TRIP registered on four rising
+    // edges in a row and rises on the next one, whatever TRIP is then.
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             trip_seen <= 1'b0;

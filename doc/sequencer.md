@@ -32,8 +32,9 @@ described below, with EN rising at 20 ns (1 ns after a REFCLK rising edge) and T
 | Edge 7 | READY rises, SETTLE falls | 169.2 |
 | EN falls | WAKE, READY and CLKD fall within a gate delay, every register clears | 220.1 |
 
-If TRIP drops before READY the count starts again, so READY needs TRIP on five rising edges in a row.
-Once high, READY holds until EN falls.
+If a low TRIP is registered before READY the count starts again. READY therefore needs TRIP registered
+on four rising edges in a row (edges 3 to 6 above), and it rises on the next edge even if TRIP has
+dropped by then. Once high, READY holds until EN falls.
 
 ## Clock gate and reset
 
