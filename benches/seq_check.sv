@@ -108,6 +108,8 @@ module lirano_seq_check;
         end
 
     // Sequence helpers
+    // The comparator's 2.6 ns is TRIP's rise less the falling CLKD edge in the same records below
+    // (2.5 to 2.8 ns at slow, with EN 6 and 1 ns after the edge).
     task automatic detector(input real cross_ns);
         macro.cross_ns = cross_ns;
         macro.decide_ns = 2.6;
@@ -126,8 +128,6 @@ module lirano_seq_check;
 
     // Waits for READY and returns its delay from EN, or -1 after the timeout
     task automatic wait_ready(input real timeout_ns, output real delay_ns);
-        realtime start;
-        start = $realtime;
         delay_ns = -1.0;
         fork : watch
             begin
@@ -149,7 +149,9 @@ module lirano_seq_check;
 
     // Records of the top benches at slow
     // EN phase after a REFCLK rising edge and READY after EN, from the EN-phase sweep of the top
-    // bench (code 4, detector crossing at 32.6 ns) and of top_weak (code 7, crossing at 41.0 ns).
+    // bench (code 4, detector crossing at 32.6 ns) and of top_weak (code 7, crossing at 41.0 ns),
+    // `make wake-phase` on commit 8956199. The model must land within 1 ns of them, since the cosim
+    // view there adds about 0.3 ns of input buffers and output inverters.
     real record_phase[7] = '{0.2, 1.0, 6.0, 11.0, 16.0, 21.0, 24.0};
     real record_code4[7] = '{150.141, 149.34, 169.34, 164.34, 159.341, 154.342, 151.341};
     real record_code7[7] = '{175.139, 174.341, 169.342, 164.341, 159.339, 154.34, 176.34};
