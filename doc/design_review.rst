@@ -34,8 +34,8 @@ that has not been made yet is marked as such.
      - high
      - Comparator decides on the falling edge, READY on the fourth rising edge after the one that
        registered TRIP.
-     - Row wake_time (top bench, EN 1 ns after an edge). The logic bench and the sweep of EN over five
-       REFCLK phases at slow are not run yet.
+     - Row wake_time (top bench, EN 1 ns after an edge), the EN-phase records at slow (seven phases)
+       and row logic_bench, whose testbench checks the count at 100 EN phases.
    * - 3
      - Tail settling. A registered SETTLE and a slow tail gate net let TRIP fire mid-ramp at fast, so
        the amplitude at READY fell below 90%.

@@ -86,8 +86,11 @@ tt, slow and fast:
 | function, missed checks | 0 | 0 | 0 | 0 |
 
 The trip rows held in every sample: trip_weakest and trip_not_early in 30 samples at slow, and in 5
-samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model, logic bench, reset
-test and flow rows have no bench yet and stand in signoff/pending. Beyond the three corners, the
+samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model row has no bench
+yet and stands in signoff/pending. The logic bench, reset test and flow were added after that CI run.
+Run alone with `signoff sim` on commit 5d89773, they met their rows: no failed check and no unknown
+output in Icarus, no routing or antenna violation, and worst slack 0.2948 ns at slow and 0.1245 ns at
+fast (doc/sequencer.md). Beyond the three corners, the
 crossings and EN-phase records (doc/records.md) found an output runt at one EN phase and an output
 duty of 71.8% at one crossing; both stand open in signoff/pending.
 
@@ -99,6 +102,8 @@ duty of 71.8% at one crossing; both stand open in signoff/pending.
 | `make test` | what CI runs: the builds, the tests of our own tools, our layout-rule measurement, and `signoff run` on both configurations in signoff/, then prints signoff/pending |
 | `make layout` | draws the core into build/gds/lirano_core.gds |
 | `make pex` | extracts it (signoff extract, Magic) and merges each device's fingers into build/pex/lirano_core.spice, the netlist that the benches simulate |
+| `bash benches/seq_logic.sh` | the sequencer's testbench and reset test in Icarus, as the bench logic runs them |
+| `bash flow/seq_flow.sh` | the sequencer through the stock OpenROAD flow into build/flow, then its violations and slack, as the bench flow runs it |
 | `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
 
 One bench at one corner, while designing (the core is simulated extracted once `make build` has run;
@@ -116,8 +121,9 @@ against the specification's locked limits, and its last line is the verdict. Onl
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows
 not met and parts not built yet, which CI prints.
 
-Other tools: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim of the sequencer), Yosys (the
-sequencer on the kit's standard cells), KLayout's Python module in `$PYTHON_EXE` (the kit's PCells),
+Other tools: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim of the sequencer, its
+testbench and reset test), Yosys (the sequencer on the kit's standard cells), OpenROAD-flow-scripts at
+`$FLOW_HOME` (the sequencer's layout), KLayout's Python module in `$PYTHON_EXE` (the kit's PCells),
 Magic and netgen (through signoff), and Python 3 with NumPy, pytest and gdstk, which CI installs from
 PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
@@ -129,9 +135,9 @@ PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 | layout/ | the script that draws the core from the kit's PCells, and the one that plots it |
 | records/ | the configuration and benches of the records outside sign-off |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, the shared top body, bias and seed, and the generated device-stress lines |
+| benches/ | ngspice testbenches, the shared top body, bias and seed, the generated device-stress lines, and the sequencer's Icarus testbench, reset test and model of the tank and detector |
 | tools/ | the ISF phase-noise bench (pnoise.py, isf/), the finger merge of the extracted core, our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator and the standard-cell netlist writer |
-| flow/ | the Yosys script for the sequencer |
+| flow/ | the Yosys script for the sequencer's transistor view, and its stock OpenROAD flow (seq_flow.sh) with settings, constraints and the script that reads violations and slack |
 | signoff/ | the two sign-off configurations (the macro, and the drawn core), the unchanged copies of the locked limits and the pending list |
 | tests/ | the tests of our own tools, their cases and the planted faults |
 | doc/ | design notes, the design review, design failures and the phase-noise attempts |

@@ -91,6 +91,99 @@ A bench includes one view or the other:
 .include $ROOT/build/seq/lirano_seq_cells.spice
 ```
 
+## Testbench and reset test
+
+benches/seq_check.sv runs the RTL in Icarus around a behavioural model of the tank and detector
+(benches/seq_macro_model.sv). In the model the hold node crosses the trip level a fixed time after
+WAKE rises. The comparator is armed by a high CLKD phase and decides on every falling CLKD edge, and
+TRIP follows 2.6 ns later. A low WAKE clears TRIP at once. The crossing times are those of the EN-phase
+sweep at slow (Records outside sign-off, "EN phase at slow"): 32.6 ns at code 4 and 41.0 ns at code 7.
+The records give no crossing at tt, so the bench uses the slow ones. The comparator delay is TRIP's rise
+less the falling CLKD edge in the same records, 2.5 to 2.8 ns.
+
+The testbench keeps its own count of gated edges in each wake (the runt with EN counts as edge 1) and
+of the edges in a row that registered TRIP, and predicts the outputs from them. After every event it
+compares:
+
+| Output | Expected |
+|---|---|
+| WAKE | EN |
+| SETTLE | EN and not READY |
+| READY | high from the fourth edge after the one that registered TRIP, if TRIP was registered on every edge in between, until EN falls |
+| CLKD | REFCLK while EN is high, from edge 2 on, else low; first falling edge 25 to 50 ns after EN |
+
+It also holds READY to the 14 recorded wake times (seven EN phases at each code), within 1 ns because
+the cosim view of the records adds about 0.3 ns of buffers. The sequences are:
+
+| Sequence | Cases |
+|---|---|
+| EN phase | 100 phases 0.25 ns apart, at both crossing times; READY within 250 ns of EN |
+| EN falling during SETTLE | 17 times from 3 to 179 ns after EN, each followed by a full wake |
+| EN pulse shorter than a period | 0.5 to 22.9 ns long, at the seven recorded phases |
+| TRIP dropping before READY | envelope pulled under the trip level for 30 ns after 0 to 4 registered edges |
+| REFCLK stopping | stopped low and then high for 300 ns mid-count, again after READY, then EN falling while it is stopped |
+| Second wake | EN low for 2 to 26 ns after READY |
+
+The latest READY in the phase sweep came 169.95 ns after EN at code 4 and 178.45 ns at code 7.
+
+benches/seq_reset.sv is the reset test. EN and REFCLK start unknown and every register at X. EN falls
+at 1 ns, and the four outputs are sampled every 0.5 ns through 200 ns of sleep, a wake to READY, a 13 ns
+EN pulse and a second wake (2740 samples). unknown_outputs counts the outputs that were X or Z in any
+sample. Note that Icarus clears the registers only on an edge of EN. With EN held at 0 from time zero,
+a copy of the test saw SETTLE, READY and CLKD go to X at the first wake, so the test starts EN at X.
+
+benches/seq_logic.sh builds and runs both, and is the command bench logic. A planted slip,
+tests/faults/ready_count_no_restart.patch, drops the clear of the count when a low TRIP is registered.
+The bench then counts 6 failures (patch applied to a copy, seq_logic.sh run there).
+
+| Figure | Limit | Result |
+|---|---|---|
+| logic.failures | 0 | 0 |
+| logic.unknown_outputs | 0 | 0 |
+
+Run: `signoff sim signoff/lirano.toml logic --corner tt -j 2 --out build/sim_logic` on commit 5d89773,
+2026-12-25.
+
+## Stock OpenROAD flow
+
+flow/seq_flow.sh takes the RTL through the kit's OpenROAD-flow-scripts (ihp-sg13g2 platform) into
+build/flow, with the settings in flow/seq_config.mk, and then times the routed database in one OpenROAD
+session a corner (flow/seq_figures.tcl). Each corner has its own session with one Liberty loaded,
+because two corners in one session mix the generated clock's latencies.
+
+| Setting | Value | Reason |
+|---|---|---|
+| DIE_AREA, CORE_AREA | 0 0 87.06 92.1, 16.8 18.9 70.56 75.6 | the power rings need 16.5 um of margin, and a utilisation figure left the TopMetal1 straps no room (PDN-0185) |
+| MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | the platform's tracks left Metal3 spacing violations in detailed routing |
+| CORNERS | slow and fast, the kit's Liberty | the platform's Liberty copies are an older revision |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 |
+| NUM_CORES | 2 | the flow takes every core otherwise |
+
+The constraints (flow/seq.sdc) put a 25 ns clock on REFCLK and a combinational generated clock on the
+output of the AND that gates it (net clock). Without the generated clock OpenSTA infers a gating check
+from EN. EN has a false path, since the synchroniser takes its rise and its fall clears every register,
+and the synchroniser's output is then timed as recovery and removal. TRIP arrives 0.5 to 5 ns after the
+falling REFCLK edge, and SETTLE and READY have 2.5 ns of output delay. Every output drives 10 fF. WAKE
+(EN through a buffer) and CLKD (the comparator's clock) have no output constraint. Delays are derated by
+5% both ways.
+
+violations adds the detailed router's DRC markers (the DRC marker category of the database), the count
+from check_antennas and the signal nets with no wire. Each slack is the worse of setup and hold from
+worst_slack, with the parasitics that the flow extracted (6_final.spef). The script fails when the
+timer sees fewer than two clocks or no constrained path.
+
+| Figure | Limit | Result |
+|---|---|---|
+| flow.violations | 0 | 0 (DRC markers 0, antenna 0, unrouted 0) |
+| flow.slack_slow_ns | at least 0 | 0.2948 (setup 7.6922, hold 0.2948) |
+| flow.slack_fast_ns | at least 0 | 0.1245 (setup 7.5883, hold 0.1245) |
+
+Run: `signoff sim signoff/lirano.toml flow --corner tt -j 2 --out build/sim_flow` on commit 5d89773,
+2026-12-25, 44 s wall and 51 CPU-seconds. The slow corner is the kit's slow Liberty (1.08 V, 125 C) and
+the fast one its fast Liberty (1.32 V, -40 C). The worst setup path is TRIP's input budget. The GDS is
+not checked with the kit's KLayout decks here, and the stock flow's `make lvs` is not run (it fails as
+installed).
+
 ## Results
 
 These runs used development decks outside the repository, with pins driven through 100 Ohm with 100 ps
