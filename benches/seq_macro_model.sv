@@ -15,38 +15,15 @@ module lirano_macro_model (
     real cross_ns  = 32.6;
     real decide_ns = 2.6;
 
-    logic above;
     logic armed;
     logic decision;
     int   wakes = 0;
     int   decision_wake;
-    real  wake_time;
-
-    // Envelope
-    // sag pulls the hold node back under the trip level, as a supply or bias disturbance would.
-    initial begin
-        above = 1'b0;
-        wake_time = 0.0;
-    end
+    real  wake_time = 0.0;
 
     always @(posedge WAKE) begin
         wake_time = $realtime;
         wakes++;
-    end
-
-    always @(WAKE or sag) begin
-        if (!WAKE)
-            above = 1'b0;
-        else if (sag)
-            above = 1'b0;
-    end
-
-    always begin
-        wait (WAKE && !sag && !above);
-        if ($realtime - wake_time >= cross_ns - 0.0005)
-            above = 1'b1;
-        else
-            #(cross_ns - ($realtime - wake_time));
     end
 
     // Comparator arming
@@ -65,7 +42,8 @@ module lirano_macro_model (
     // A new decision can only come a REFCLK period later, so the wait below never misses an edge.
     always @(negedge CLKD)
         if (WAKE && armed) begin
-            decision = above;
+            // sag holds the envelope under the trip level, as a supply or bias disturbance would
+            decision = !sag && $realtime - wake_time >= cross_ns - 0.0005;
             decision_wake = wakes;
             #(decide_ns);
             if (WAKE && wakes == decision_wake)
