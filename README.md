@@ -88,7 +88,7 @@ tt, slow and fast:
 The trip rows held in every sample: trip_weakest and trip_not_early in 30 samples at slow, and in 5
 samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model row has no bench
 yet and stands in signoff/pending. The logic bench, reset test and flow were added after that CI run.
-Run alone with `signoff sim` on commit 5d89773, they met their rows: no failed check and no unknown
+Run alone with `signoff sim` on commit b18045c, they met their rows: no failed check and no unknown
 output in Icarus, no routing or antenna violation, and worst slack 0.2948 ns at slow and 0.1245 ns at
 fast (doc/sequencer.md). Beyond the three corners, the
 crossings and EN-phase records (doc/records.md) found an output runt at one EN phase and an output

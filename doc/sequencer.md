@@ -141,7 +141,7 @@ The bench then counts 6 failures (patch applied to a copy, seq_logic.sh run ther
 | logic.failures | 0 | 0 |
 | logic.unknown_outputs | 0 | 0 |
 
-Run: `signoff sim signoff/lirano.toml logic --corner tt -j 2 --out build/sim_logic` on commit 5d89773,
+Run: `signoff sim signoff/lirano.toml logic --corner tt -j 2 --out build/sim_logic` on commit b18045c,
 2026-12-25.
 
 ## Stock OpenROAD flow
@@ -178,8 +178,8 @@ timer sees fewer than two clocks or no constrained path.
 | flow.slack_slow_ns | at least 0 | 0.2948 (setup 7.6922, hold 0.2948) |
 | flow.slack_fast_ns | at least 0 | 0.1245 (setup 7.5883, hold 0.1245) |
 
-Run: `signoff sim signoff/lirano.toml flow --corner tt -j 2 --out build/sim_flow` on commit 5d89773,
-2026-12-25, 44 s wall and 51 CPU-seconds. The slow corner is the kit's slow Liberty (1.08 V, 125 C) and
+Run: `signoff sim signoff/lirano.toml flow --corner tt -j 2 --out build/sim_flow` on commit b18045c,
+2026-12-25, 52 s wall and 55 CPU-seconds. The slow corner is the kit's slow Liberty (1.08 V, 125 C) and
 the fast one its fast Liberty (1.32 V, -40 C). The worst setup path is TRIP's input budget. The GDS is
 not checked with the kit's KLayout decks here, and the stock flow's `make lvs` is not run (it fails as
 installed).
