@@ -32,6 +32,8 @@ save v(vdd) v(en) v(ready) v(outp) v(outn) v(xdut.tankp) v(xdut.tankn) v(xdut.ta
 save @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids]
 save v(xdut.xdet.hold) v(xdut.xdet.ref)
 save i(vibias) i(vbiassrc)
+save @n.xdut.xbufp.xmha.nsg13_lv_pmos[ids] @n.xdut.xbufp.xmhd.nsg13_lv_pmos[ids]
+save @n.xdut.xbufn.xmha.nsg13_lv_pmos[ids] @n.xdut.xbufn.xmhd.nsg13_lv_pmos[ids]
 * The outputs' edges hold the step near 2 ps while they switch, so the step follows the truncation error:
 * at reltol 1e-3 the run takes 0.63 times as long as at 1e-4 and its figures moved by at most 0.4% (the
 * lowest output peak; dev runs at tt, 2026-12-25). The 10 ps limit counts in sleep and wake.
@@ -60,6 +62,19 @@ let i_tail_30ns_ma = itail30*1e3
 let trun = tready + 30e-9
 meas tran idd avg i(vdd) from=$&trun to=370n
 let p_mw = -idd*v(vdd)[0]*1e3
+
+* Power by block after READY
+* The tail current is all that the pair draws from VDD through the inductor, and the two
+* headers of each buffer carry its preamplifier, inverters and output stage. The rest is
+* the detector, the sequencer, the tail's switches and the buffers' retiming.
+meas tran itailrun avg @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids] from=$&trun to=370n
+meas tran ibufpa avg @n.xdut.xbufp.xmha.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufpd avg @n.xdut.xbufp.xmhd.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufna avg @n.xdut.xbufn.xmha.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufnd avg @n.xdut.xbufn.xmhd.nsg13_lv_pmos[ids] from=$&trun to=370n
+let p_tail_mw = abs(itailrun)*v(vdd)[0]*1e3
+let p_buffers_mw = (abs(ibufpa) + abs(ibufpd) + abs(ibufna) + abs(ibufnd))*v(vdd)[0]*1e3
+let p_other_mw = p_mw - p_tail_mw - p_buffers_mw
 
 * Outputs while running
 let tout = tready + 20e-9
@@ -183,10 +198,54 @@ echo "t_ready_ns = $&t_ready_ns"
 echo "amp_ready_pct = $&amp_ready_pct"
 echo "i_tail_30ns_ma = $&i_tail_30ns_ma"
 echo "p_mw = $&p_mw"
+echo "p_tail_mw = $&p_tail_mw"
+echo "p_buffers_mw = $&p_buffers_mw"
+echo "p_other_mw = $&p_other_mw"
 echo "f_out_ghz = $&f_out_ghz"
 echo "duty_pct = $&duty_pct"
 echo "out_pulse_min_pct = $&out_pulse_min_pct"
 echo "out_peak_min_v = $&out_peak_min_v"
 echo "v_stress_max_v = $&stress"
 echo "errors = $&errors"
+
+* Wake waveform for the datasheet plot
+* Decimated to one point every 2 ns, so the file stays small. The envelope is the largest
+* differential swing in the 2 ns before each point, and the other nets are read at the point.
+let points = floor(tstop/2e-9 + 0.5)
+let wave_time = vector(points)*0
+let wave_en = vector(points)*0
+let wave_envelope = vector(points)*0
+let wave_trip = vector(points)*0
+let wave_ready = vector(points)*0
+let wave_tail = vector(points)*0
+let k = 0
+dowhile k lt points
+  let ta = k*2e-9
+  let tb = ta + 2e-9
+  meas tran wenv max vd from=$&ta to=$&tb
+  meas tran wen find v(en) at=$&tb
+  meas tran wtrip find v(xdut.trip) at=$&tb
+  meas tran wready find v(ready) at=$&tb
+  meas tran wtail find @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids] at=$&tb
+  let wave_time[k] = tb
+  let wave_en[k] = wen
+  let wave_envelope[k] = wenv
+  let wave_trip[k] = wtrip
+  let wave_ready[k] = wready
+  let wave_tail[k] = abs(wtail)
+  let k = k + 1
+end
+set tranplot = $curplot
+setplot new
+let time_s = {$tranplot}.wave_time
+let en_v = {$tranplot}.wave_en
+let envelope_v = {$tranplot}.wave_envelope
+let trip_v = {$tranplot}.wave_trip
+let ready_v = {$tranplot}.wave_ready
+let tail_a = {$tranplot}.wave_tail
+setscale time_s
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waveform.txt en_v envelope_v trip_v ready_v tail_a
+setplot $tranplot
 .endc
