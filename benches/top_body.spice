@@ -32,8 +32,8 @@ save v(vdd) v(en) v(ready) v(outp) v(outn) v(xdut.tankp) v(xdut.tankn) v(xdut.ta
 save @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids]
 save v(xdut.xdet.hold) v(xdut.xdet.ref)
 save i(vibias) i(vbiassrc)
-save @n.xdut.xbufp.xmha.nsg13_lv_pmos[ids] @n.xdut.xbufp.xmhd.nsg13_lv_pmos[ids]
-save @n.xdut.xbufn.xmha.nsg13_lv_pmos[ids] @n.xdut.xbufn.xmhd.nsg13_lv_pmos[ids]
+save @n.xdut.xbufp.x1.xmha.nsg13_lv_pmos[ids] @n.xdut.xbufp.x1.xmhd.nsg13_lv_pmos[ids]
+save @n.xdut.xbufn.x1.xmha.nsg13_lv_pmos[ids] @n.xdut.xbufn.x1.xmhd.nsg13_lv_pmos[ids]
 * The outputs' edges hold the step near 2 ps while they switch, so the step follows the truncation error:
 * at reltol 1e-3 the run takes 0.63 times as long as at 1e-4 and its figures moved by at most 0.4% (the
 * lowest output peak; dev runs at tt, 2026-12-25). The 10 ps limit counts in sleep and wake.
@@ -68,10 +68,10 @@ let p_mw = -idd*v(vdd)[0]*1e3
 * headers of each buffer carry its preamplifier, inverters and output stage. The rest is
 * the detector, the sequencer, the tail's switches and the buffers' retiming.
 meas tran itailrun avg @n.xdut.xtail.xmtc.nsg13_lv_nmos[ids] from=$&trun to=370n
-meas tran ibufpa avg @n.xdut.xbufp.xmha.nsg13_lv_pmos[ids] from=$&trun to=370n
-meas tran ibufpd avg @n.xdut.xbufp.xmhd.nsg13_lv_pmos[ids] from=$&trun to=370n
-meas tran ibufna avg @n.xdut.xbufn.xmha.nsg13_lv_pmos[ids] from=$&trun to=370n
-meas tran ibufnd avg @n.xdut.xbufn.xmhd.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufpa avg @n.xdut.xbufp.x1.xmha.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufpd avg @n.xdut.xbufp.x1.xmhd.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufna avg @n.xdut.xbufn.x1.xmha.nsg13_lv_pmos[ids] from=$&trun to=370n
+meas tran ibufnd avg @n.xdut.xbufn.x1.xmhd.nsg13_lv_pmos[ids] from=$&trun to=370n
 let p_tail_mw = abs(itailrun)*v(vdd)[0]*1e3
 let p_buffers_mw = (abs(ibufpa) + abs(ibufpd) + abs(ibufna) + abs(ibufnd))*v(vdd)[0]*1e3
 let p_other_mw = p_mw - p_tail_mw - p_buffers_mw
@@ -209,8 +209,8 @@ echo "v_stress_max_v = $&stress"
 echo "errors = $&errors"
 
 * Wake waveform for the datasheet plot
-* Decimated to one point every 2 ns, so the file stays small. The envelope is the largest
-* differential swing in the 2 ns before each point, and the other nets are read at the point.
+* Decimated to one point every 2 ns, so the file stays small. The envelope is the peak of the
+* differential tank voltage in the 2 ns before each point, and the other nets are read at the point.
 let points = floor(tstop/2e-9 + 0.5)
 let wave_time = vector(points)*0
 let wave_en = vector(points)*0
