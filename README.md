@@ -100,6 +100,7 @@ duty of 71.8% at one crossing; both stand open in signoff/pending.
 | `make layout` | draws the core into build/gds/lirano_core.gds |
 | `make pex` | extracts it (signoff extract, Magic) and merges each device's fingers into build/pex/lirano_core.spice, the netlist that the benches simulate |
 | `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
+| `make plots RUN=... TOP_RUN=...` | draws the datasheet's plots into doc/img/ from the pnoise and top run folders (tools/plots.py, matplotlib, which the target installs from PyPI if it is missing) |
 
 One bench at one corner, while designing (the core is simulated extracted once `make build` has run;
 `--schematic` takes its schematic instead):
@@ -130,8 +131,8 @@ PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 | records/ | the configuration and benches of the records outside sign-off |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice testbenches, the shared top body, bias and seed, and the generated device-stress lines |
-| tools/ | the ISF phase-noise bench (pnoise.py, isf/), the finger merge of the extracted core, our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator and the standard-cell netlist writer |
+| tools/ | the ISF phase-noise bench (pnoise.py, isf/), the finger merge of the extracted core, our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator, the standard-cell netlist writer and the datasheet plots |
 | flow/ | the Yosys script for the sequencer |
 | signoff/ | the two sign-off configurations (the macro, and the drawn core), the unchanged copies of the locked limits and the pending list |
 | tests/ | the tests of our own tools, their cases and the planted faults |
-| doc/ | design notes, the design review, design failures and the phase-noise attempts |
+| doc/ | the datasheet, design notes, the design review, design failures, the phase-noise attempts and the plots (img/) |
