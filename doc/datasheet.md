@@ -9,9 +9,9 @@ outputs, and a peak detector with a latched comparator tells the sequencer when 
 settled. The macro has no trim.
 
 While EN is low the macro sleeps with READY and both outputs low and the tail, detector and buffers off.
-When EN rises the tail comes up at once, the tank starts, and READY rises four REFCLK cycles after the
-detector trips. The outputs start with a whole pulse after READY and stop with a whole pulse after EN
-falls.
+When EN rises the tail comes up at once and the tank starts. READY rises on the fourth REFCLK rising
+edge after the one that registers the detector's trip. The outputs start with a whole pulse after READY
+and stop with a whole pulse after EN falls, with one open exception (see the known limitations).
 
 ```mermaid
 flowchart LR
@@ -83,7 +83,7 @@ the tt figure. Unless a row says otherwise, the bank is at code 4, VTUNE is 0.6 
 50 fF. "Extracted" means the core as drawn and extracted (Magic, with each device's fingers merged)
 together with the other blocks as schematics. "Schematic" means a block alone as its schematic.
 
-| Parameter | Conditions | Min | Typ | Max | Specification | Unit | Source | Run |
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Lowest frequency | code 7, VTUNE 0.1 V | 2.1864 (slow) | 2.2616 | 2.3463 (fast) | at most 2.400 | GHz | extracted | A |
 | Highest frequency | code 0, VTUNE 1.1 V | 2.5725 (slow) | 2.6639 | 2.7671 (fast) | at least 2.4835 | GHz | extracted | A |
@@ -94,7 +94,7 @@ together with the other blocks as schematics. "Schematic" means a block alone as
 | Phase noise stretch goal | tt, as above | | -110.44 | | at most -115 (missed) | dBc/Hz | extracted | A |
 | Supply power | running after READY | 3.34 (slow) | 4.41 | 5.62 (fast) | at most 9 at tt | mW | extracted | A |
 | Output frequency | | 2.373 (slow) | 2.406 | 2.460 (fast) | | GHz | extracted | A |
-| Output duty cycle | | 47.7 (tt) | 47.7 | 50.8 (slow) | | % | extracted | A |
+| Output duty cycle | | 47.7 (tt) | 47.7 | 50.8 (slow) | 40 to 60 (testbench check) | % | extracted | A |
 | Narrowest output pulse | first edge to last, both outputs | 47.2 (tt) | 47.2 | 47.8 (slow) | at least 45 (project) | % of period | extracted | A |
 | Lowest output high level | | 1.097 (slow) | 1.226 | 1.338 (fast) | at least 0.9 VDD (project) | V | extracted | A |
 | Smallest tank swing while tuned | every code and VTUNE, differential peak to peak | 522 (slow) | 572 | 622 (fast) | at least 200 (project) | mV | extracted | A |
@@ -104,7 +104,7 @@ together with the other blocks as schematics. "Schematic" means a block alone as
 | Amplitude at READY, weakest case | as above, code 7 | 99.0 (slow) | 99.2 | 100.0 (fast) | at least 90 | % | extracted | A |
 | Tail current 30 ns after EN | | 1.33 (slow) | 1.57 | 1.64 (fast) | | mA | extracted | A |
 | Start-up swing over mismatch | slow only, code 7, VTUNE 0.1 V, 150 ns after WAKE, 30 samples | 491.7 | 514.7 (mean) | 556.6 | at least 400 | mV | extracted | A |
-| Sleep current | EN low, REFCLK running, into VDD, IBIAS and VBIAS | 0.0010 (slow) | 0.031 | 1.485 (fast) | at most 2 at fast | uA | extracted | A |
+| Sleep current | EN low, REFCLK running, into VDD, IBIAS and VBIAS | 0.0010 (slow) | 0.031 | 1.485 (fast) | at most 2 | uA | extracted | A |
 | Largest device voltage, wake to sleep | any terminal pair of a core or tail device | 1.292 (slow) | 1.416 | 1.546 (fast) | at most 1.6 (project) | V | extracted | A |
 | Largest device voltage, over tune | every code and VTUNE | 1.273 (slow) | 1.412 | 1.551 (fast) | at most 1.6 (project) | V | extracted | A |
 | Buffer self-bias loop phase margin | | 73.9 (tt) | 73.9 | 79.8 (fast) | at least 60 | deg | schematic | A |
@@ -113,7 +113,8 @@ together with the other blocks as schematics. "Schematic" means a block alone as
 The model agreement row is not characterised because the Verilog-A model is not built yet. Its figure
 comes with the model bench.
 
-Rows marked "project" are the project's own limits, which the specification does not set. Supply power
+Limits marked "project" are the project's own, which the specification does not set, and the rest are
+the specification's. Supply power
 is held to the specification at tt only, and the slow and fast figures are what the same testbench
 printed there. The phase-noise figure is an estimate from the impulse sensitivity function and `.noise`
 at bias points across the cycle, because ngspice has no periodic noise analysis (the note on the
@@ -168,9 +169,10 @@ time constant of the gate resistor and the coupling cap. By the schematic values
 1.0 pF against 5 pF) the immediate part is 83 to 97% of the final frequency change. This split is
 arithmetic on the schematic and was not taken from a run.
 
-The gate time constant itself was seen in the relaxation of the varactor gates after READY at tt,
-where the frequency fell by 3.5 MHz with a time constant of 7.9 us (design review, row 17, a
-development deck). A PLL sees this as a pole and a zero near 20 kHz. The step response of VTUNE itself
+The slow part is the one that the design review (row 17, a development deck at tt) saw after READY,
+when the varactor gates relaxed through their 1.2 MOhm resistors and the frequency fell by 3.5 MHz
+with 7.9 us. The resistor times the coupling cap and varactor (about 5.6 pF) gives 6.7 us. A PLL
+therefore sees a pole and a zero near 20 to 24 kHz, close together. The step response of VTUNE itself
 is not characterised yet, because no testbench steps VTUNE while the macro runs.
 
 ## Frequency pushing
@@ -257,7 +259,7 @@ of the differential tank voltage in each 2 ns window.
 | Event | Time after EN rises (ns) | Note |
 |---|---|---|
 | EN rises | 0 | at 51.5 ns, 1 ns after a REFCLK rising edge |
-| tail at 1.57 mA | 30 | the boost and bypass phases of SETTLE charge the tail filter |
+| tail at 1.57 mA | 30 | the boost and bypass phases of SETTLE charge the mirror gate |
 | detector hold crosses the reference | 30.1 | |
 | TRIP rises | 38.5 | on a falling CLKD edge |
 | READY rises, SETTLE falls | 149.3 | four rising REFCLK edges after the edge that registered TRIP |
@@ -265,9 +267,10 @@ of the differential tank voltage in each 2 ns window.
 | EN falls | 328.5 | READY, WAKE and CLKD fall within a gate delay |
 | supply current below 2 uA | 368.5 | 40 ns after EN falls |
 
-READY follows TRIP by a whole number of REFCLK cycles, so EN to READY moves by up to one period with the
-phase of EN against REFCLK. The EN-phase sweep at slow gave 149.3 to 176.3 ns at seven phases (the
-records note, on commit 8956199). READY needs TRIP on five rising edges in a row, so a TRIP that drops
+READY follows TRIP by a whole number of REFCLK cycles, so EN to READY moves in steps of the REFCLK
+period with the phase of EN against REFCLK and with the time the detector takes to trip. The EN-phase
+sweep at slow gave 149.3 to 176.3 ns over seven phases at codes 4 and 7 (the records note, on commit
+8956199). READY needs TRIP on five rising edges in a row, so a TRIP that drops
 before READY restarts the count.
 
 Sleep entry is slower at fast. The top testbench at fast gave a supply current still at or above 2 uA
@@ -295,7 +298,7 @@ offset (about 1.7 mV sigma, the buffer and detector note).
 
 ## Known limitations
 
-These cases were found in the records outside sign-off and stand open in the pending list.
+These cases stand open in signoff/pending.
 
 - At slow, code 7, with EN 21 ns after a REFCLK edge, the first OUTN pulse was 21.8% of the period and
   peaked at 0.76 V, because the buffer's retiming flip-flop met READY's slow edge (EN-phase sweep,
