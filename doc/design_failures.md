@@ -385,3 +385,12 @@ the likely place is the AC-coupled self-biased inverter and the squaring inverte
 must agree at the highest frequency with the slowest devices; the top bench runs code 4 only, so the
 sign-off corner slow at code 0 (2.57 GHz) has not been run either. It stands in signoff/pending as
 output_duty_cold.
+
+## Top testbench: buffer header probe one level too high
+
+The first version of the top testbench's power split probed the buffers' supply headers as
+xdut.xbufp.xmha, but lirano_buf wraps lirano_buf_open as X1, so the vector did not exist. ngspice then
+gave each average as exactly 0, and signoff took the whole top run as unmeasured (`signoff sim
+signoff/lirano.toml top --corner tt` on commit 979741e, 2026-12-25). The probes now name
+xdut.xbufp.x1.xmha and its siblings. A dev deck of the buffer alone at tt read 0.45 and 0.42 mA
+through the two headers with that path. The top testbench has not been run again since.
