@@ -105,6 +105,7 @@ duty of 71.8% at one crossing; both stand open in signoff/pending.
 | `bash benches/seq_logic.sh` | the sequencer's testbench and reset test in Icarus, as the bench logic runs them |
 | `bash flow/seq_flow.sh` | the sequencer through the stock OpenROAD flow into build/flow, then its violations and slack, as the bench flow runs it |
 | `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
+| `make plots RUN=... TOP_RUN=...` | draws the datasheet's plots into doc/img/ from the pnoise and top run folders (tools/plots.py, matplotlib, which the target installs from PyPI if it is missing) |
 
 One bench at one corner, while designing (the core is simulated extracted once `make build` has run;
 `--schematic` takes its schematic instead):
@@ -136,8 +137,8 @@ PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 | records/ | the configuration and benches of the records outside sign-off |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice testbenches, the shared top body, bias and seed, the generated device-stress lines, and the sequencer's Icarus testbench, reset test and model of the tank and detector |
-| tools/ | the ISF phase-noise bench (pnoise.py, isf/), the finger merge of the extracted core, our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator and the standard-cell netlist writer |
+| tools/ | the ISF phase-noise bench (pnoise.py, isf/), the finger merge of the extracted core, our layout-rule measurement, the device-stress line generator, the records' drivers, the gm/ID table generator, the standard-cell netlist writer and the datasheet plots |
 | flow/ | the Yosys script for the sequencer's transistor view, and its stock OpenROAD flow (seq_flow.sh) with settings, constraints and the script that reads violations and slack |
 | signoff/ | the two sign-off configurations (the macro, and the drawn core), the unchanged copies of the locked limits and the pending list |
 | tests/ | the tests of our own tools, their cases and the planted faults |
-| doc/ | design notes, the design review, design failures and the phase-noise attempts |
+| doc/ | the datasheet, design notes, the design review, design failures, the phase-noise attempts and the plots (img/) |
