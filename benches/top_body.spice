@@ -161,16 +161,18 @@ end
 let stress = stress_run
 
 * Sleep entry
-* Supply current into VDD, IBIAS and VBIAS in 20 ns windows every 10 ns after EN falls.
+* Supply current into VDD, IBIAS and VBIAS in windows of one REFCLK period every 10 ns after EN falls.
 * t_sleep_ns is the end of the last window at or above the sleep limit of 2 uA;
 * sleep_reached is 0 when that is the last window of the run.
-let nwin = floor((tstop - tenoff - 20e-9)/10e-9) + 1
+* Windows of 20 ns held one or two clock edges of the sequencer's input gate, which at fast moved the
+* mean by 0.35 uA from one window to the next (CI run on commit f572a76).
+let nwin = floor((tstop - tenoff - 25e-9)/10e-9) + 1
 let k = 0
 let lasthigh = tenoff
 let sleep_reached = 1
 dowhile k lt nwin
   let ta = tenoff + k*10e-9
-  let tb = ta + 20e-9
+  let tb = ta + 25e-9
   meas tran wv avg i(vdd) from=$&ta to=$&tb
   meas tran wi avg i(vibias) from=$&ta to=$&tb
   meas tran wb avg i(vbiassrc) from=$&ta to=$&tb

@@ -270,13 +270,14 @@ of the differential tank voltage in each 2 ns window.
 READY follows TRIP by a whole number of REFCLK cycles, so EN to READY moves in steps of the REFCLK
 period with the phase of EN against REFCLK and with the time the detector takes to trip. The EN-phase
 sweep at slow gave 149.3 to 176.3 ns over seven phases at codes 4 and 7 (the records note, on commit
-8956199). READY needs TRIP on five rising edges in a row, so a TRIP that drops
-before READY restarts the count.
+8956199). READY needs TRIP registered on four rising edges in a row and rises on the next one, so a
+TRIP that drops before READY restarts the count.
 
-Sleep entry is slower at fast. The top testbench at fast gave a supply current still at or above 2 uA
-at the end of its 220 ns after EN fell (t_sleep_ns 210, sleep_reached 0, run A). What draws that
-current has not been analysed. The steady sleep current there is 1.485 uA (sleep testbench, run A), so
-a system that counts sleep current from the fall of EN must allow more than 220 ns at fast.
+Sleep entry is slower at fast. After EN falls the supply current there relaxes from 3.0 uA to 1.9 uA
+over about 200 ns, and it stays below 2 uA from 175 ns after EN falls (run D, in windows of one REFCLK
+period). The steady sleep current there is 1.485 uA (sleep testbench, run A). Run A measured in 20 ns
+windows, which held one or two edges of the sequencer's clock gate and read up to 0.35 uA apart, so
+it gave no time within its 220 ns.
 
 ## Start-up over mismatch
 
@@ -331,6 +332,7 @@ These cases stand open in signoff/pending.
 | A | the clean-clone run of `.ci/run` (`signoff run` on both configurations, tt, slow and fast) | f572a76, 2026-12-25 | core extracted, other blocks schematic |
 | B | `signoff sim signoff/lirano.toml top --corner tt -j 2 --out build/sim_top` | 979741e, 2026-12-25 | core extracted, other blocks schematic |
 | C | `make crossings RECORD_JOBS=3` (the records note) | 8956199, 2026-12-25 | core extracted, other blocks schematic |
+| D | `signoff sim signoff/lirano.toml top --corner fast -j 2 --out build/sim_topfast` | 7cb6cfd with the top bench's sleep windows of one REFCLK period, 2026-12-25 | core extracted, other blocks schematic |
 
 The plots are drawn by tools/plots.py (`make plots`) from the run folders, never by hand:
 

@@ -393,4 +393,14 @@ xdut.xbufp.xmha, but lirano_buf wraps lirano_buf_open as X1, so the vector did n
 gave each average as exactly 0, and signoff took the whole top run as unmeasured (`signoff sim
 signoff/lirano.toml top --corner tt` on commit 979741e, 2026-12-25). The probes now name
 xdut.xbufp.x1.xmha and its siblings. A dev deck of the buffer alone at tt read 0.45 and 0.42 mA
-through the two headers with that path. The top testbench has not been run again since.
+through the two headers with that path. The top testbench at fast then printed p_buffers_mw 2.95
+(`signoff sim signoff/lirano.toml top --corner fast` on commit 7cb6cfd with the sleep windows below).
+
+## Top testbench: sleep-entry windows shorter than a REFCLK period
+
+The top testbench averaged the supply current after EN falls over 20 ns windows. REFCLK keeps running
+in sleep at 25 ns, so a window held one or two edges of the sequencer's input gate, and at fast the
+mean read 1.60 to 1.95 uA from one window to the next (CI run on commit f572a76). The last window was
+then above 2 uA, so t_sleep_ns read 210 with sleep_reached 0. Each window is now one REFCLK period
+long. At fast the current then falls smoothly from 3.0 to 1.9 uA and stays below 2 uA from 175 ns
+after EN falls (the same dev run).

@@ -53,6 +53,6 @@ running values at READY, and the frequency drifts for longer after it.
 
 When EN falls, the tail gate, the reference and the buffers are cut within a few ns, but the detector's
 followers keep drawing current until their gates have discharged through the bias divider (about 40 ns
-time constant, longer with wcs resistors). The top bench prints t_sleep_ns, the end of the last 20 ns
+time constant, longer with wcs resistors). The top bench prints t_sleep_ns, the end of the last REFCLK-period
 window after EN falls in which the mean current into VDD, IBIAS and VBIAS is at or above the
 specification's sleep limit of 2 uA, and sleep_reached, which is 0 if that window is the last of the run.
