@@ -165,7 +165,7 @@ let stress = stress_run
 * t_sleep_ns is the end of the last window at or above the sleep limit of 2 uA;
 * sleep_reached is 0 when that is the last window of the run.
 * Windows of 20 ns held one or two clock edges of the sequencer's input gate, which at fast moved the
-* mean by 0.35 uA from one window to the next (CI run on commit f572a76).
+* mean by up to 0.4 uA from one window to the next (CI run on commit f572a76).
 let nwin = floor((tstop - tenoff - 25e-9)/10e-9) + 1
 let k = 0
 let lasthigh = tenoff

@@ -276,7 +276,7 @@ TRIP that drops before READY restarts the count.
 Sleep entry is slower at fast. After EN falls the supply current there relaxes from 3.0 uA to 1.9 uA
 over about 200 ns, and it stays below 2 uA from 175 ns after EN falls (run D, in windows of one REFCLK
 period). The steady sleep current there is 1.485 uA (sleep testbench, run A). Run A measured in 20 ns
-windows, which held one or two edges of the sequencer's clock gate and read up to 0.35 uA apart, so
+windows, which held one or two edges of the sequencer's clock gate and read up to 0.4 uA apart, so
 it gave no time within its 220 ns.
 
 ## Start-up over mismatch

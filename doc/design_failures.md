@@ -400,7 +400,7 @@ through the two headers with that path. The top testbench at fast then printed p
 
 The top testbench averaged the supply current after EN falls over 20 ns windows. REFCLK keeps running
 in sleep at 25 ns, so a window held one or two edges of the sequencer's input gate, and at fast the
-mean read 1.60 to 1.95 uA from one window to the next (CI run on commit f572a76). The last window was
+current into VDD read 1.60 to 2.00 uA from one window to the next (CI run on commit f572a76). The last window was
 then above 2 uA, so t_sleep_ns read 210 with sleep_reached 0. Each window is now one REFCLK period
 long. At fast the current then falls smoothly from 3.0 to 1.9 uA and stays below 2 uA from 175 ns
 after EN falls (the same dev run).
