@@ -8,7 +8,7 @@ all: build signoff
 
 include mk/*.mk
 
-build: seq layout pex
+build: seq layout pex model
 
 signoff: build
 	signoff run signoff/lirano_core.toml
