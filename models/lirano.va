@@ -33,7 +33,8 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
     parameter real g_code7 = 1e-3;
     parameter real g_pair = 2e-2 from (0:inf);
     parameter real i_limit = 1e-3 from (0:inf);
-    parameter real c_cubic = 0;
+    parameter real c_cubic_low = 0;
+    parameter real c_cubic_high = 0;
 
     // Varactor branch, per side
     parameter real c_couple = 5e-12 from (0:inf);
@@ -52,7 +53,7 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
     parameter real v_logic = 1.2 from (0:inf);
     parameter real v_edge = 0.05 from (0:inf);
 
-    real w2, w1, w0, c_fixed, g_net, vd;
+    real w2, w1, w0, c_fixed, g_net, c_cubic, vd;
 
     analog function real level;
         input v, v_logic, v_edge;
@@ -89,6 +90,9 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
                             + w1 * ((1 - w0) * g_code2 + w0 * g_code3))
                 + w2 * ((1 - w1) * ((1 - w0) * g_code4 + w0 * g_code5)
                         + w1 * ((1 - w0) * g_code6 + w0 * g_code7));
+
+        // The bank's units change the pair's large-signal capacitance in proportion to their count
+        c_cubic = c_cubic_low + (c_cubic_high - c_cubic_low) * (4 * w2 + 2 * w1 + w0) / 7;
 
         // Inductor, centre tap at ground
         V(tankp, tapp) <+ l_side * ddt(I(tankp, tapp));

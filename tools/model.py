@@ -16,7 +16,7 @@ UNITS = {"l_side": ("nh", 1e9), "r_side": ("ohm", 1), "c_couple": ("ff", 1e15), 
          "v_gate": ("v", 1), "c_min": ("ff", 1e15), "c_slope": ("ff_per_v", 1e15), "c_step1": ("ff", 1e15),
          "c_step2": ("ff", 1e15), "v_mid1": ("v", 1), "v_width1": ("v", 1), "v_mid2": ("v", 1),
          "v_width2": ("v", 1), "v_logic": ("v", 1), "g_pair": ("ms", 1e3), "i_limit": ("ma", 1e3),
-         "c_cubic": ("ff_per_v2", 1e15)}
+         "c_cubic_low": ("ff_per_v2", 1e15), "c_cubic_high": ("ff_per_v2", 1e15)}
 UNITS.update({f"c_code{code}": ("ff", 1e15) for code in decks.CODES})
 UNITS.update({f"g_code{code}": ("ms", 1e3) for code in decks.CODES})
 

@@ -5,7 +5,8 @@ TUNE_MID = 0.6
 DRIVE_HZ = 2.44e9
 DRIVE_PERIODS = 20
 DRIVE_START_S = 8.2e-9
-DRIVE_AMPLITUDES = (0.3, 0.45)
+# (code, differential peak in V): two levels for the pair's limiting, one for the bank's end
+DRIVE_POINTS = ((0, 0.3), (0, 0.45), (7, 0.3))
 AC_START_HZ = 1.8e9
 AC_STOP_HZ = 3.2e9
 AC_POINTS = 141
@@ -176,10 +177,10 @@ def branch_deck(header, netlist, varactor, couple, resistor):
     return "\n".join(lines) + "\n"
 
 
-def driven_deck(header, netlist, root, code=0):
+def driven_deck(header, netlist, root):
     stop = DRIVE_START_S + DRIVE_PERIODS / DRIVE_HZ + 0.1e-9
-    lines = head(f"Lirano model bench: the tank driven at {DRIVE_HZ / 1e9:.2f} GHz without its inductor, "
-                 f"code {code}", header, netlist)
+    lines = head(f"Lirano model bench: the tank driven at {DRIVE_HZ / 1e9:.2f} GHz without its inductor",
+                 header, netlist)
     lines += pins(root) + assembly(inductor=False) + [
         ".param amplitude=0.4",
         f"vdrivep drivep 0 dc {{vdd}} sin({{vdd}} {{amplitude/2}} {DRIVE_HZ:.6g})",
@@ -188,9 +189,10 @@ def driven_deck(header, netlist, root, code=0):
         "rdriven driven tankn 1",
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "option numdgt=12", "optran 1 1 1 100n 200u 0"]
-    for index, amplitude in enumerate(DRIVE_AMPLITUDES):
+    for index, (code, amplitude) in enumerate(DRIVE_POINTS):
         lines += [
             f"alterparam code = {code}",
+            f"alterparam vtune = {TUNE_MID}",
             f"alterparam amplitude = {amplitude}",
             "reset",
             "save v(tankp) v(tankn) i(vdrivep) i(vdriven)",

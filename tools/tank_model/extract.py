@@ -150,14 +150,14 @@ def admittance_at(folder, code, frequency, inductor):
 def driven(folder):
     """Peak differential amplitude and admittance of the tank without its inductor, per drive level."""
     points = []
-    for index, _ in enumerate(decks.DRIVE_AMPLITUDES):
+    for index, (code, _) in enumerate(decks.DRIVE_POINTS):
         data = table(os.path.join(folder, f"driven{index}.txt"), ["v(tankp)", "v(tankn)", "ip", "in"])
         voltage = fit.phasor(data["time"], data["v(tankp)"] - data["v(tankn)"], decks.DRIVE_HZ,
                              decks.DRIVE_START_S, decks.DRIVE_PERIODS)
         current = fit.phasor(data["time"], (data["ip"] - data["in"]) / 2, decks.DRIVE_HZ,
                              decks.DRIVE_START_S, decks.DRIVE_PERIODS)
         admittance = current / voltage
-        points.append({"amplitude_v": abs(voltage), "g_diff_s": admittance.real,
+        points.append({"code": code, "amplitude_v": abs(voltage), "g_diff_s": admittance.real,
                        "c_diff_f": admittance.imag / (2 * math.pi * decks.DRIVE_HZ)})
     return points
 
@@ -197,18 +197,22 @@ def parameters(corner):
         values[f"g_code{code}"] = -tank[code]["g_diff_s"]
 
     # Large-signal terms of the pair: the driven runs less the varactor branch's own change
-    at_drive = admittance_at(corner.folder, 0, decks.DRIVE_HZ, branch)
     levels = driven(corner.folder)
-    amplitudes = [level["amplitude_v"] for level in levels]
-    c_shifts, g_shifts = [], []
     for level in levels:
+        at_drive = admittance_at(corner.folder, level["code"], decks.DRIVE_HZ, branch)
         c_side = fit.branch_capacitance(level["amplitude_v"] / 2, v_channel, branch["c_couple_f"], varactor_fit)
         level["c_branch_side_f"] = c_side
-        c_shifts.append(level["c_diff_f"] - at_drive.imag / (2 * math.pi * decks.DRIVE_HZ)
-                        - (c_side - c_branch) / 2)
-        g_shifts.append(level["g_diff_s"] - at_drive.real)
-    values["g_pair"], values["i_limit"] = fit.fit_limiter(amplitudes, g_shifts, values["g_code0"])
-    values["c_cubic"] = fit.cubic_term(amplitudes, c_shifts)
+        level["c_shift_f"] = (level["c_diff_f"] - at_drive.imag / (2 * math.pi * decks.DRIVE_HZ)
+                              - (c_side - c_branch) / 2)
+        level["g_shift_s"] = level["g_diff_s"] - at_drive.real
+    low = [level for level in levels if level["code"] == decks.CODES[0]]
+    high = [level for level in levels if level["code"] == decks.CODES[-1]]
+    values["g_pair"], values["i_limit"] = fit.fit_limiter([level["amplitude_v"] for level in low],
+                                                          [level["g_shift_s"] for level in low],
+                                                          values["g_code0"])
+    for name, group in (("c_cubic_low", low), ("c_cubic_high", high)):
+        values[name] = fit.cubic_term([level["amplitude_v"] for level in group],
+                                      [level["c_shift_f"] for level in group])
     values.update({"c_couple": branch["c_couple_f"], "r_gate": branch["r_gate_ohm"], "v_gate": v_gate,
                    **varactor_fit, "v_logic": corner.vdd})
     for name, value in values.items():
