@@ -44,16 +44,19 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
     parameter real c_slope = 0;
     parameter real c_step1 = 0.8e-12;
     parameter real c_step2 = 0;
+    parameter real c_step3 = 0;
     parameter real v_mid1 = 0.3;
     parameter real v_width1 = 0.1 from (0:inf);
     parameter real v_mid2 = 0.5;
     parameter real v_width2 = 0.1 from (0:inf);
+    parameter real v_mid3 = 1.0;
+    parameter real v_width3 = 0.1 from (0:inf);
 
     // Bank pins
     parameter real v_logic = 1.2 from (0:inf);
     parameter real v_edge = 0.05 from (0:inf);
 
-    real w2, w1, w0, c_fixed, g_net, c_cubic, vd;
+    real w2, w1, w0, c_fixed, g_net, c_cubic, vd, vp, vn, qp, qn;
 
     analog function real level;
         input v, v_logic, v_edge;
@@ -68,13 +71,11 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
         lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
     endfunction
 
-    // Two tanh steps on a sloped floor, integrated
-    analog function real varactor_charge;
-        input v, c_min, c_slope, c_step1, c_step2, v_mid1, v_width1, v_mid2, v_width2;
-        real v, c_min, c_slope, c_step1, c_step2, v_mid1, v_width1, v_mid2, v_width2;
-        varactor_charge = c_min * v + 0.5 * c_slope * v * v
-            + 0.5 * c_step1 * (v + v_width1 * lncosh((v - v_mid1) / v_width1))
-            + 0.5 * c_step2 * (v + v_width2 * lncosh((v - v_mid2) / v_width2));
+    // Charge of one tanh step in capacitance
+    analog function real step_charge;
+        input v, c_step, v_mid, v_width;
+        real v, c_step, v_mid, v_width;
+        step_charge = 0.5 * c_step * (v + v_width * lncosh((v - v_mid) / v_width));
     endfunction
 
     analog begin
@@ -107,10 +108,14 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
         // Varactors through their coupling capacitors
         I(tankp, gatep) <+ c_couple * ddt(V(tankp, gatep));
         I(tankn, gaten) <+ c_couple * ddt(V(tankn, gaten));
-        I(gatep, vtune) <+ ddt(varactor_charge(V(gatep, vtune), c_min, c_slope, c_step1, c_step2,
-                                               v_mid1, v_width1, v_mid2, v_width2));
-        I(gaten, vtune) <+ ddt(varactor_charge(V(gaten, vtune), c_min, c_slope, c_step1, c_step2,
-                                               v_mid1, v_width1, v_mid2, v_width2));
+        vp = V(gatep, vtune);
+        vn = V(gaten, vtune);
+        qp = c_min * vp + 0.5 * c_slope * vp * vp + step_charge(vp, c_step1, v_mid1, v_width1)
+             + step_charge(vp, c_step2, v_mid2, v_width2) + step_charge(vp, c_step3, v_mid3, v_width3);
+        qn = c_min * vn + 0.5 * c_slope * vn * vn + step_charge(vn, c_step1, v_mid1, v_width1)
+             + step_charge(vn, c_step2, v_mid2, v_width2) + step_charge(vn, c_step3, v_mid3, v_width3);
+        I(gatep, vtune) <+ ddt(qp);
+        I(gaten, vtune) <+ ddt(qn);
         I(gatep) <+ (V(gatep) - v_gate) / r_gate;
         I(gaten) <+ (V(gaten) - v_gate) / r_gate;
 

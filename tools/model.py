@@ -14,8 +14,8 @@ EDGE_TUNES = (0.1, 1.1)
 
 UNITS = {"l_side": ("nh", 1e9), "r_side": ("ohm", 1), "c_couple": ("ff", 1e15), "r_gate": ("mohm", 1e-6),
          "v_gate": ("v", 1), "c_min": ("ff", 1e15), "c_slope": ("ff_per_v", 1e15), "c_step1": ("ff", 1e15),
-         "c_step2": ("ff", 1e15), "v_mid1": ("v", 1), "v_width1": ("v", 1), "v_mid2": ("v", 1),
-         "v_width2": ("v", 1), "v_logic": ("v", 1), "g_pair": ("ms", 1e3), "i_limit": ("ma", 1e3),
+         "c_step2": ("ff", 1e15), "c_step3": ("ff", 1e15), "v_mid1": ("v", 1), "v_width1": ("v", 1),
+         "v_mid2": ("v", 1), "v_width2": ("v", 1), "v_mid3": ("v", 1), "v_width3": ("v", 1), "v_logic": ("v", 1), "g_pair": ("ms", 1e3), "i_limit": ("ma", 1e3),
          "c_cubic_low": ("ff_per_v2", 1e15), "c_cubic_high": ("ff_per_v2", 1e15)}
 UNITS.update({f"c_code{code}": ("ff", 1e15) for code in decks.CODES})
 UNITS.update({f"g_code{code}": ("ms", 1e3) for code in decks.CODES})
@@ -27,7 +27,7 @@ def main():
         values, reference, details = extract.parameters(corner)
         points = [(code, decks.TUNE_MID) for code in decks.CODES]
         points += [(code, tune) for code in decks.CODES for tune in EDGE_TUNES]
-        frequency, swing = extract.run_model(corner, values, points)
+        frequency, swing = extract.run_model(corner.osdi, values, corner.vdd, corner.temp, corner.folder, points)
         model_mid = {code: frequency[(code, decks.TUNE_MID)] for code in decks.CODES}
         error, worst = fit.worst_error(model_mid, reference)
     except ModelError as error:

@@ -116,8 +116,8 @@ def varactor_curve(folder):
     data = table(os.path.join(folder, "ramp.txt"), ["v(gate)", "i_gate"])
     time, gate, current = data["time"], data["v(gate)"], data["i_gate"]
     slope = (decks.RAMP_TO_V - decks.RAMP_FROM_V) / decks.RAMP_S
-    # The first 5% holds the source's start-up transient.
-    keep = time > 0.05 * decks.RAMP_S
+    # The first 20% holds the source's start-up transient and gate voltages far below any swing.
+    keep = time > 0.2 * decks.RAMP_S
     grid = np.linspace(gate[keep][0], gate[keep][-1], 221)
     capacitance = np.interp(grid, gate[keep], current[keep]) / slope
     return grid - decks.TUNE_MID, capacitance
@@ -184,7 +184,8 @@ def parameters(corner):
     operating = echoed(logs["small_signal"], "operating")
     tank = small_signal(corner.folder, operating, branch)
     gate_voltage, capacitance = varactor_curve(corner.folder)
-    varactor_fit = fit.fit_varactor(gate_voltage, capacitance)
+    # The swing at mid tune spans about 0.1 to 0.7 V about the channel, so that span weighs most.
+    varactor_fit = fit.fit_varactor(gate_voltage, capacitance, (0.1, 0.7))
 
     # Fixed capacitance: all but the varactor branch, whose small-signal value the model holds too
     values = {"l_side": branch["l_side_h"], "r_side": branch["r_side_ohm"]}
@@ -226,16 +227,16 @@ def parameters(corner):
     return values, reference, details
 
 
-def run_model(corner, values, points, name="model_run"):
+def run_model(osdi, values, vdd, temp, folder, points, name="model_run"):
     """Frequency and swing of the model at each (code, tune) point."""
-    text = run(decks.model_deck(corner.osdi, values, corner.vdd, corner.temp, points), name, corner.folder)
+    text = run(decks.model_deck(osdi, values, vdd, temp, points), name, folder)
     found = echoed(text, "model")
     frequency = {}
     swing = {}
     for code, tune in points:
         key = (code, float(tune))
-        if (code, float(tune), "f_hz") not in found:
-            raise ModelError(f"the model run printed no frequency at code {code}, tune {tune} V")
-        frequency[key] = found[(code, float(tune), "f_hz")]
-        swing[key] = found[(code, float(tune), "vpp_v")]
+        if (*key, "f_hz") not in found or (*key, "vpp_v") not in found:
+            raise ModelError(f"the model run printed no frequency or swing at code {code}, tune {tune} V")
+        frequency[key] = found[(*key, "f_hz")]
+        swing[key] = found[(*key, "vpp_v")]
     return frequency, swing

@@ -25,40 +25,54 @@ def lncosh(x):
     return x + np.log1p(np.exp(-2 * x)) - math.log(2)
 
 
-VARACTOR_SHAPE = ("v_mid1", "v_width1", "v_mid2", "v_width2")
-VARACTOR_LEVELS = ("c_min", "c_slope", "c_step1", "c_step2")
+STEPS = 3
+VARACTOR_SHAPE = tuple(name for k in range(1, STEPS + 1) for name in (f"v_mid{k}", f"v_width{k}"))
+VARACTOR_LEVELS = ("c_min", "c_slope") + tuple(f"c_step{k}" for k in range(1, STEPS + 1))
 
 
 def step(v, v_mid, v_width):
     return 0.5 * (1 + np.tanh((np.asarray(v, dtype=float) - v_mid) / v_width))
 
 
-def varactor_basis(v, v_mid1, v_width1, v_mid2, v_width2):
+def varactor_basis(v, *shape):
     v = np.asarray(v, dtype=float)
-    return np.column_stack([np.ones_like(v), v, step(v, v_mid1, v_width1), step(v, v_mid2, v_width2)])
+    columns = [np.ones_like(v), v] + [step(v, shape[2 * k], shape[2 * k + 1]) for k in range(STEPS)]
+    return np.column_stack(columns)
 
 
-def varactor_capacitance(v, c_min, c_slope, c_step1, c_step2, v_mid1, v_width1, v_mid2, v_width2):
-    levels = np.array([c_min, c_slope, c_step1, c_step2])
-    return varactor_basis(v, v_mid1, v_width1, v_mid2, v_width2) @ levels
+def split(values):
+    levels = [values[name] for name in VARACTOR_LEVELS]
+    shape = [values[name] for name in VARACTOR_SHAPE]
+    return levels, shape
 
 
-def varactor_charge(v, c_min, c_slope, c_step1, c_step2, v_mid1, v_width1, v_mid2, v_width2):
+def varactor_capacitance(v, **values):
+    levels, shape = split(values)
+    return varactor_basis(v, *shape) @ np.array(levels)
+
+
+def varactor_charge(v, **values):
+    """Integral of the capacitance from 0 V, as the model writes it."""
     v = np.asarray(v, dtype=float)
-    charge = c_min * v + 0.5 * c_slope * v * v
-    for c_step, v_mid, v_width in ((c_step1, v_mid1, v_width1), (c_step2, v_mid2, v_width2)):
-        charge = charge + 0.5 * c_step * (v + v_width * lncosh((v - v_mid) / v_width))
+    levels, shape = split(values)
+    charge = levels[0] * v + 0.5 * levels[1] * v * v
+    for k in range(STEPS):
+        v_mid, v_width = shape[2 * k], shape[2 * k + 1]
+        charge = charge + 0.5 * levels[2 + k] * (v + v_width * lncosh((v - v_mid) / v_width))
     return charge
 
 
-def levels_for(v, c, shape):
+def levels_for(v, c, shape, weight=None):
     basis = varactor_basis(v, *shape)
-    levels, _, _, _ = np.linalg.lstsq(basis, c, rcond=None)
-    return levels, float(np.sum((basis @ levels - c) ** 2))
+    root = np.ones_like(c) if weight is None else np.sqrt(weight)
+    levels, _, _, _ = np.linalg.lstsq(basis * root[:, None], c * root, rcond=None)
+    return levels, float(np.sum(((basis @ levels - c) * root) ** 2))
 
 
-def fit_varactor(v, c):
-    """Two tanh steps on a sloped floor, fitted to a C-V curve.
+def fit_varactor(v, c, focus=None):
+    """Tanh steps on a sloped floor, fitted to a C-V curve.
+
+    focus, a (low, high) range of V, counts four times in the fit.
 
     The levels come by least squares for each shape, and the shape (middles and widths) by a
     simplex search started from the best single step on a coarse grid.
@@ -71,21 +85,32 @@ def fit_varactor(v, c):
     if scale <= 0:
         raise ModelError("the varactor C-V curve is zero")
     c = c / scale
+    weight = np.ones_like(c)
+    if focus is not None:
+        weight[(v >= focus[0]) & (v <= focus[1])] = 4.0
 
+    # Widths and middles are kept to the curve, since a step much wider than it trades against the
+    # floor and the slope, and such a fit cancels large terms in the charge.
     def cost(shape):
-        if shape[1] < 0.01 or shape[3] < 0.01:
+        widths_ok = all(0.02 <= width <= 0.8 for width in shape[1::2])
+        middles_ok = all(v.min() <= middle <= v.max() for middle in shape[0::2])
+        if not (widths_ok and middles_ok):
             return math.inf
-        return levels_for(v, c, shape)[1]
+        levels, error = levels_for(v, c, shape, weight)
+        if np.max(np.abs(levels)) > 2:
+            return math.inf
+        return error
 
+    # The steps start as a sharp rise, a slow approach above it and a bend at the top.
     start = None
     for v_mid in np.arange(v.min() + 0.1, v.max() - 0.1, 0.02):
         for v_width in np.arange(0.04, 0.6, 0.02):
-            shape = (v_mid - v_width / 2, v_width / 2, v_mid + v_width / 2, v_width / 2)
+            shape = (v_mid, v_width / 2, v_mid + v_width, v_width, v.max() - 0.1, 0.2)
             error = cost(shape)
             if start is None or error < start[0]:
                 start = (error, shape)
-    shape = simplex(cost, np.array(start[1]), 0.02)
-    levels, _ = levels_for(v, c, shape)
+    shape = simplex(cost, np.array(start[1]), 0.02, iterations=2000)
+    levels, _ = levels_for(v, c, shape, weight)
     values = dict(zip(VARACTOR_LEVELS, levels * scale))
     values.update(zip(VARACTOR_SHAPE, shape))
     low = varactor_capacitance(v, **values)
@@ -94,7 +119,7 @@ def fit_varactor(v, c):
     return values
 
 
-def simplex(cost, start, size, iterations=800):
+def simplex(cost, start, size, iterations):
     """Nelder-Mead minimum of cost near start."""
     points = [start] + [start + size * np.eye(len(start))[i] for i in range(len(start))]
     values = [cost(p) for p in points]
