@@ -2,11 +2,11 @@
 
 CODES = tuple(range(8))
 TUNE_MID = 0.6
-DRIVE_HZ = 2.44e9
 DRIVE_PERIODS = 20
 DRIVE_START_S = 8.2e-9
 # (code, differential peak in V): two levels for the pair's limiting, one for the bank's end
 DRIVE_POINTS = ((0, 0.3), (0, 0.45), (7, 0.3))
+BRANCH_HZ = 2.44e9
 AC_START_HZ = 1.8e9
 AC_STOP_HZ = 3.2e9
 AC_POINTS = 141
@@ -158,7 +158,7 @@ def branch_deck(header, netlist, varactor, couple, resistor):
         "op",
         "let r_gate = -1/i(vresistor)",
         "echo branch r_gate_ohm = $&r_gate",
-        f"ac lin 1 {DRIVE_HZ:.6g} {DRIVE_HZ:.6g}",
+        f"ac lin 1 {BRANCH_HZ:.6g} {BRANCH_HZ:.6g}",
         "let yc = 1/v(couple)",
         "let c_couple = imag(yc)/(2*pi*frequency)",
         "echo branch c_couple_f = $&c_couple",
@@ -177,23 +177,24 @@ def branch_deck(header, netlist, varactor, couple, resistor):
     return "\n".join(lines) + "\n"
 
 
-def driven_deck(header, netlist, root):
-    stop = DRIVE_START_S + DRIVE_PERIODS / DRIVE_HZ + 0.1e-9
-    lines = head(f"Lirano model bench: the tank driven at {DRIVE_HZ / 1e9:.2f} GHz without its inductor",
-                 header, netlist)
+def driven_deck(header, netlist, root, frequencies):
+    """The tank without its inductor, driven at each code's small-signal resonance (frequencies)."""
+    lines = head("Lirano model bench: the tank driven at its resonance without its inductor", header, netlist)
     lines += pins(root) + assembly(inductor=False) + [
-        ".param amplitude=0.4",
-        f"vdrivep drivep 0 dc {{vdd}} sin({{vdd}} {{amplitude/2}} {DRIVE_HZ:.6g})",
+        ".param amplitude=0.4 drive=2.4e9",
+        "vdrivep drivep 0 dc {vdd} sin({vdd} {amplitude/2} {drive})",
         "rdrivep drivep tankp 1",
-        f"vdriven driven 0 dc {{vdd}} sin({{vdd}} {{-amplitude/2}} {DRIVE_HZ:.6g})",
+        "vdriven driven 0 dc {vdd} sin({vdd} {-amplitude/2} {drive})",
         "rdriven driven tankn 1",
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "option numdgt=12", "optran 1 1 1 100n 200u 0"]
     for index, (code, amplitude) in enumerate(DRIVE_POINTS):
+        stop = DRIVE_START_S + DRIVE_PERIODS / frequencies[code] + 0.1e-9
         lines += [
             f"alterparam code = {code}",
             f"alterparam vtune = {TUNE_MID}",
             f"alterparam amplitude = {amplitude}",
+            f"alterparam drive = {frequencies[code]:.6e}",
             "reset",
             "save v(tankp) v(tankn) i(vdrivep) i(vdriven)",
             "option reltol=1e-3",

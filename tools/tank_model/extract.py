@@ -123,13 +123,17 @@ def varactor_curve(folder):
     return grid - decks.TUNE_MID, capacitance
 
 
+def resonance_of(folder, code):
+    data = table(os.path.join(folder, f"ac_code{code}.txt"), ["frequency", "zr", "zi"])
+    admittance = 1 / (data["zr"] + 1j * data["zi"])
+    return fit.crossing_frequency(data["frequency"], admittance.imag)
+
+
 def small_signal(folder, operating, inductor):
     """Per code: resonance, and capacitance and conductance of all but the inductor there."""
     result = {}
     for code in decks.CODES:
-        data = table(os.path.join(folder, f"ac_code{code}.txt"), ["frequency", "zr", "zi"])
-        admittance = 1 / (data["zr"] + 1j * data["zi"])
-        resonance = fit.crossing_frequency(data["frequency"], admittance.imag)
+        resonance = resonance_of(folder, code)
         omega = 2 * math.pi * resonance
         rest = admittance_at(folder, code, resonance, inductor)
         result[code] = {"f_hz": resonance, "c_diff_f": rest.imag / omega, "g_diff_s": rest.real,
@@ -151,14 +155,15 @@ def driven(folder):
     """Peak differential amplitude and admittance of the tank without its inductor, per drive level."""
     points = []
     for index, (code, _) in enumerate(decks.DRIVE_POINTS):
+        frequency = resonance_of(folder, code)
         data = table(os.path.join(folder, f"driven{index}.txt"), ["v(tankp)", "v(tankn)", "ip", "in"])
-        voltage = fit.phasor(data["time"], data["v(tankp)"] - data["v(tankn)"], decks.DRIVE_HZ,
+        voltage = fit.phasor(data["time"], data["v(tankp)"] - data["v(tankn)"], frequency,
                              decks.DRIVE_START_S, decks.DRIVE_PERIODS)
-        current = fit.phasor(data["time"], (data["ip"] - data["in"]) / 2, decks.DRIVE_HZ,
+        current = fit.phasor(data["time"], (data["ip"] - data["in"]) / 2, frequency,
                              decks.DRIVE_START_S, decks.DRIVE_PERIODS)
         admittance = current / voltage
-        points.append({"code": code, "amplitude_v": abs(voltage), "g_diff_s": admittance.real,
-                       "c_diff_f": admittance.imag / (2 * math.pi * decks.DRIVE_HZ)})
+        points.append({"code": code, "frequency_hz": frequency, "amplitude_v": abs(voltage),
+                       "g_diff_s": admittance.real, "c_diff_f": admittance.imag / (2 * math.pi * frequency)})
     return points
 
 
@@ -166,14 +171,18 @@ def parameters(corner):
     """Model parameters and the transistor frequencies at mid tune, from this corner's block runs."""
     varactor, couple, resistor = core_devices(corner.netlist)
     jobs = {
-        "transistor_low": decks.transistor_deck(corner.header, corner.netlist, corner.root, decks.CODES[:4]),
-        "transistor_high": decks.transistor_deck(corner.header, corner.netlist, corner.root, decks.CODES[4:]),
         "small_signal": decks.small_signal_deck(corner.header, corner.netlist, corner.root),
-        "driven": decks.driven_deck(corner.header, corner.netlist, corner.root),
+        "transistor_low": decks.transistor_deck(corner.header, corner.netlist, corner.root, decks.CODES[:4]),
         "branch": decks.branch_deck(corner.header, corner.netlist, varactor, couple, resistor),
+        "transistor_high": decks.transistor_deck(corner.header, corner.netlist, corner.root, decks.CODES[4:]),
     }
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         futures = {name: pool.submit(run, deck, f"model_{name}", corner.folder) for name, deck in jobs.items()}
+        # The drive follows each code's small-signal resonance, so the AC run goes first.
+        futures["small_signal"].result()
+        resonance = {code: resonance_of(corner.folder, code) for code, _ in decks.DRIVE_POINTS}
+        deck = decks.driven_deck(corner.header, corner.netlist, corner.root, resonance)
+        futures["driven"] = pool.submit(run, deck, "model_driven", corner.folder)
         logs = {name: future.result() for name, future in futures.items()}
 
     transistor = echoed(logs["transistor_low"] + logs["transistor_high"], "transistor")
@@ -200,10 +209,10 @@ def parameters(corner):
     # Large-signal terms of the pair: the driven runs less the varactor branch's own change
     levels = driven(corner.folder)
     for level in levels:
-        at_drive = admittance_at(corner.folder, level["code"], decks.DRIVE_HZ, branch)
+        at_drive = admittance_at(corner.folder, level["code"], level["frequency_hz"], branch)
         c_side = fit.branch_capacitance(level["amplitude_v"] / 2, v_channel, branch["c_couple_f"], varactor_fit)
         level["c_branch_side_f"] = c_side
-        level["c_shift_f"] = (level["c_diff_f"] - at_drive.imag / (2 * math.pi * decks.DRIVE_HZ)
+        level["c_shift_f"] = (level["c_diff_f"] - at_drive.imag / (2 * math.pi * level["frequency_hz"])
                               - (c_side - c_branch) / 2)
         level["g_shift_s"] = level["g_diff_s"] - at_drive.real
     low = [level for level in levels if level["code"] == decks.CODES[0]]

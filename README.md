@@ -99,6 +99,8 @@ duty of 71.8% at one crossing; both stand open in signoff/pending.
 | `make test` | what CI runs: the builds, the tests of our own tools, our layout-rule measurement, and `signoff run` on both configurations in signoff/, then prints signoff/pending |
 | `make layout` | draws the core into build/gds/lirano_core.gds |
 | `make pex` | extracts it (signoff extract, Magic) and merges each device's fingers into build/pex/lirano_core.spice, the netlist that the benches simulate |
+| `make model` | compiles the Verilog-A model models/lirano.va with OpenVAF into build/model/lirano.osdi (doc/model.md) |
+| `make curves` | runs the model bench at tt, slow and fast and writes the model's tuning curves to build/curves/ and doc/img/tuning_curves.png |
 | `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
 
 One bench at one corner, while designing (the core is simulated extracted once `make build` has run;
@@ -118,8 +120,9 @@ not met and parts not built yet, which CI prints.
 
 Other tools: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim of the sequencer), Yosys (the
 sequencer on the kit's standard cells), KLayout's Python module in `$PYTHON_EXE` (the kit's PCells),
-Magic and netgen (through signoff), and Python 3 with NumPy, pytest and gdstk, which CI installs from
-PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+Magic and netgen (through signoff), OpenVAF (the model), and Python 3 with NumPy, pytest and gdstk, which
+CI installs from PyPI. `make curves` also needs matplotlib (`python3 -m pip install matplotlib`), which
+CI does not install. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
 

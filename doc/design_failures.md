@@ -385,3 +385,22 @@ the likely place is the AC-coupled self-biased inverter and the squaring inverte
 must agree at the highest frequency with the slowest devices; the top bench runs code 4 only, so the
 sign-off corner slow at code 0 (2.57 GHz) has not been run either. It stands in signoff/pending as
 output_duty_cold.
+
+## Model: small-signal tank capacitance reads the frequency 1.8% low
+
+The first cut of the model took each code's capacitance from the tank's small-signal admittance and a
+single tanh for the varactor. Its small-signal resonance at code 0 was 2.486 GHz against 2.531 GHz for
+the oscillating transistors (model bench at tt, commit c153815), since the swing lowers both the pair's
+capacitance and the varactor's mean capacitance. Driven runs of the tank without its inductor now give
+the pair's capacitance and conductance against swing, and the varactor is three tanh steps. A cubic
+conductance then set the model's swing 6 to 21% above the transistors', and the error was 0.33% at tt.
+A current-limited (tanh) pair brought the swing within 1% and the error to 0.09% (commit 3b11bc4 at tt).
+At slow the error still grew with code, to 0.31% at code 7, because the pair's capacitance change was
+taken at code 0 only. It is now taken at codes 0 and 7 and blended by the number of units on.
+
+## Model: varactor fit that cancelled large terms
+
+At fast the two-step fit of the varactor's C-V settled on a step 1200 V wide with levels of about
+1 mF that cancelled each other (model bench at fast on commit 3b11bc4). Every model run then stopped
+on a time step too small at tankp. The fit now holds widths to 0.02 to 0.8 V, middles to the measured
+span and levels to twice the largest measured capacitance, and a third step takes the bend above 1 V.
