@@ -16,7 +16,8 @@ TUNES = [round(0.1 + 0.05 * step, 2) for step in range(21)]
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="the model bench's run folders, one a corner (signoff sim --out X: X/spec/model)")
+    parser.add_argument("runs", help="folder holding sim_<corner>, the model bench's run at each corner "
+                        "(signoff sim ... --out runs/sim_<corner>)")
     parser.add_argument("output", help="folder for the CSV files")
     parser.add_argument("--corners", default="tt,slow,fast")
     arguments = parser.parse_args()
@@ -25,7 +26,7 @@ def main():
     os.makedirs(arguments.output, exist_ok=True)
     points = [(code, tune) for code in decks.CODES for tune in TUNES]
     for corner in arguments.corners.split(","):
-        path = os.path.join(arguments.runs, corner, "model_parameters.json")
+        path = os.path.join(arguments.runs, f"sim_{corner}", "spec", "model", corner, "model_parameters.json")
         try:
             with open(path) as handle:
                 record = json.load(handle)
