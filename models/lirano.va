@@ -1,7 +1,6 @@
 // Lirano tank and pair, behavioural, for OpenVAF
 
 `include "disciplines.vams"
-`include "constants.vams"
 
 module lirano(tankp, tankn, vtune, b2, b1, b0);
     inout tankp, tankn, vtune, b2, b1, b0;
@@ -123,7 +122,7 @@ module lirano(tankp, tankn, vtune, b2, b1, b0);
         vd = V(tankp, tankn);
         I(tankp, tankn) <+ -i_limit * tanh(g_pair * vd / i_limit) + (g_pair - g_net) * vd;
 
-        // Pair capacitance, falling with the square of the swing
+        // Pair capacitance, changing with the square of the swing
         I(tankp, tankn) <+ ddt(c_cubic * vd * vd * vd);
     end
 endmodule

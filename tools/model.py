@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from isf import IsfError, netlist  # noqa: E402
 from tank_model import ModelError, decks, extract, fit  # noqa: E402
 
 EDGE_TUNES = (0.1, 1.1)
@@ -30,7 +31,8 @@ def main():
         frequency, swing = extract.run_model(corner.osdi, values, corner.vdd, corner.temp, corner.folder, points)
         model_mid = {code: frequency[(code, decks.TUNE_MID)] for code in decks.CODES}
         error, worst = fit.worst_error(model_mid, reference)
-    except ModelError as error:
+        source = netlist.source_of(corner.netlist, "lirano_core")
+    except (ModelError, IsfError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
@@ -44,8 +46,8 @@ def main():
     for name, value in values.items():
         unit, scale = UNITS[name]
         lines.append(f"{name}_{unit} = {value * scale:.6g}")
-    print("model: Verilog-A model, parameters from block runs at this corner; transistors with the core "
-          "extracted where signoff gives it so")
+    print(f"model: Verilog-A model against the transistors, both with parameters and frequencies from runs at "
+          f"{corner.name}; core from its {source} netlist")
     print("\n".join(lines))
 
     record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "parameters": values,

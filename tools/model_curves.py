@@ -30,7 +30,7 @@ def main():
         try:
             with open(path) as handle:
                 record = json.load(handle)
-            folder = os.path.join(arguments.output, f"run_{corner}")
+            folder = os.path.abspath(os.path.join(arguments.output, f"run_{corner}"))
             os.makedirs(folder, exist_ok=True)
             frequency, swing = extract.run_model(osdi, record["parameters"], record["vdd"], record["temp"],
                                                  folder, points, name="curves")
