@@ -3,7 +3,7 @@
 The model is one Verilog-A module, `lirano` in models/lirano.va, compiled by OpenVAF into
 build/model/lirano.osdi (`make model`, part of `make build`). It stands for the core, the inductor and
 the tail as the tank sees them, with the buffers and the detector as loads. It is continuous-time
-throughout, with no events, so a run of it costs a few hundredths of a second where the transistors take
+throughout, with no events, so a run of it costs about a tenth of a second where the transistors take
 ten to thirty seconds. ngspice loads it with `pre_osdi build/model/lirano.osdi` in the deck's .control
 block, and an instance is written with the N prefix:
 
@@ -19,8 +19,7 @@ ntank tankp tankn vtune b2 b1 b0 tank
 | B2, B1, B0 | input | bank code, read as voltages against half of `v_logic` |
 
 The bank code comes in on three pins rather than as a parameter, so that a deck can drive the model
-from the same sources that drive the macro's pins and can change the code within one run (the
-sequencer's bench does that). Each pin is weighted by a tanh 50 mV wide about `v_logic`/2, and the
+from the same sources that drive the macro's pins and can change the code within one run. Each pin is weighted by a tanh 50 mV wide about `v_logic`/2, and the
 per-code values are blended by those weights. At full logic levels the blend is exactly the value of
 that code.
 
@@ -52,7 +51,7 @@ Pair and losses, with v = V(TANKP) - V(TANKN) and i the current from TANKP to TA
 
 The small-signal conductance is -g_code, the net of the pair's gain and every loss but the inductor's.
 At large swing the pair's current limits at `i_limit`, as a tail-fed pair does. Its conductance then
-falls as 1/A, which sets the amplitude as the transistors do (within 1 to 2% at every code). `c_cubic`
+falls as 1/A, which sets the amplitude as the transistors do. `c_cubic`
 is the pair's capacitance change with swing, blended between `c_cubic_low` (code 0) and
 `c_cubic_high` (code 7) in proportion to the number of bank units on.
 
@@ -93,7 +92,7 @@ gives `g_pair` and `i_limit` by the tanh's describing function. The change of ca
 varactor branch's own change computed from the fitted charge at that swing, gives `c_cubic`.
 
 The C-V fit is weighted four times over 0.1 to 0.7 V, the span that the gate swings over at mid
-tune. With two steps the fit at fast cancelled two terms of about 1 pF and the model's runs stopped
+tune. With two steps the fit at fast cancelled two terms of nearly 1 mF and the model's runs stopped
 on a time step too small, so the widths are held to 0.02 to 0.8 V and the levels to twice the largest
 measured capacitance.
 
@@ -104,14 +103,17 @@ step, reltol 1e-3) at codes 0 to 7 with VTUNE at 0.6 V, and the model in the sam
 `f_err_pct`, the largest |f(model) - f(transistors)| / f(transistors) in %, the frequency of each,
 and every parameter. It exits non-zero when a run fails or a figure is missing.
 
-Figures of `signoff sim signoff/lirano.toml model --corner X -j 2` on the branch's commit 7b6e1d0
-(2026-12-25), core extracted:
+Figures of the model bench at each corner as `make curves` ran it (`signoff sim signoff/lirano.toml
+model --corner X -j 1`) on commit 0c57e1b, 2026-12-25, core extracted:
 
 | Corner | f_err_pct | Worst code | Model band (GHz) | Transistor band, tune bench (GHz) | ngspice CPU (s) |
 |---|---|---|---|---|---|
-| tt | 0.150 | 7 | 2.2586 to 2.6802 | 2.2616 to 2.6639 | 189 |
-| slow | SLOW_ERR | SLOW_CODE | SLOW_BAND | 2.1864 to 2.5725 | SLOW_CPU |
-| fast | 0.078 | 7 | 2.3365 to 2.7889 | 2.3463 to 2.7671 | 194 |
+| tt | 0.180 | 7 | 2.2591 to 2.6798 | 2.2616 to 2.6639 | 166 |
+| slow | 0.219 | 7 | 2.1829 to 2.5813 | 2.1864 to 2.5725 | 247 |
+| fast | 0.099 | 7 | 2.3369 to 2.7875 | 2.3463 to 2.7671 | 169 |
+
+The model runs high at every code, by 0.08 to 0.18% at tt. Its swing at mid tune is within 2.2% of
+the transistors' at every code and corner.
 
 The transistor band is that of the README's clean-clone run. The model's band is within 0.8% of it.
 The varactor's charge is taken at VTUNE 0.6 V, and at the ends of the tune range the model applies the
@@ -119,8 +121,8 @@ same Q(V), although the varactor's threshold moves with its channel-to-bulk volt
 only checked at mid tune, as the specification asks.
 
 The project rows model_band_low and model_band_high hold the model's own band, over codes 0 to 7 and
-VTUNE 0.1 to 1.1 V, to the specification's 2.400 to 2.4835 GHz. Longer runs such as the sequencer's
-bench use the model in place of the macro, so the model must cover the band on its own.
+VTUNE 0.1 to 1.1 V, to the specification's 2.400 to 2.4835 GHz. Records too long for the transistors, such as the sequencer's
+bench, are to run on the model in place of the macro, so the model must cover the band on its own.
 
 ## Tuning curves
 
@@ -132,7 +134,8 @@ here does not carry it).
 
 ![Tuning curves of the model](img/tuning_curves.png)
 
-CURVES_RUN
+The figure above is from `make curves` on commit 0c57e1b, 2026-12-25, with the parameters of the
+three runs in the table above.
 
 ## Planted fault
 
@@ -141,5 +144,5 @@ The model takes the inductance from its run of lirano_ind, so its whole band mov
 and model_band_high fails. The [[fault]] entry names that row. In the model bench at tt on a patched
 copy (commit 6fe55ad) the model's top was 2.4650 GHz against 2.4835. model_agreement read 0.58% there
 as well, above its 0.5%. The swing at code 0 was then 0.95 V peak-to-peak, above the larger drive
-level (0.45 V peak), so the pair's capacitance change was extrapolated there. We have not analysed it
+level (0.45 V peak), so the pair's capacitance change was extrapolated a little there. We have not analysed it
 further.
