@@ -104,6 +104,8 @@ duty of 71.8% at one crossing; both stand open in signoff/pending.
 | `make pex` | extracts it (signoff extract, Magic) and merges each device's fingers into build/pex/lirano_core.spice, the netlist that the benches simulate |
 | `bash benches/seq_logic.sh` | the sequencer's testbench and reset test in Icarus, as the bench logic runs them |
 | `bash flow/seq_flow.sh` | the sequencer through the stock OpenROAD flow into build/flow, then its violations and slack, as the bench flow runs it |
+| `make model` | compiles the Verilog-A model models/lirano.va with OpenVAF into build/model/lirano.osdi (doc/model.md) |
+| `make curves` | runs the model bench at tt, slow and fast and writes the model's tuning curves to build/curves/ and doc/img/tuning_curves.png |
 | `make step-study`, `make crossings`, `make wake-phase`, `make inversion` | the records outside CI, kept in doc/records.md and doc/inversion_level.md |
 | `make plots RUN=... TOP_RUN=...` | draws the datasheet's plots into doc/img/ from the pnoise and top run folders (tools/plots.py, matplotlib, which the target installs from PyPI if it is missing) |
 
@@ -125,8 +127,9 @@ not met and parts not built yet, which CI prints.
 Other tools: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim of the sequencer, its
 testbench and reset test), Yosys (the sequencer on the kit's standard cells), OpenROAD-flow-scripts at
 `$FLOW_HOME` (the sequencer's layout), KLayout's Python module in `$PYTHON_EXE` (the kit's PCells),
-Magic and netgen (through signoff), and Python 3 with NumPy, pytest and gdstk, which CI installs from
-PyPI. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+Magic and netgen (through signoff), OpenVAF (the model), and Python 3 with NumPy, pytest and gdstk,
+which CI installs from PyPI. `make curves` and `make plots` also need matplotlib (`python3 -m pip
+install matplotlib`), which CI does not install. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
 

@@ -404,3 +404,22 @@ current into VDD read 1.60 to 2.00 uA from one window to the next (CI run on com
 then above 2 uA, so t_sleep_ns read 210 with sleep_reached 0. Each window is now one REFCLK period
 long. At fast the current then falls smoothly from 3.0 to 1.9 uA and stays below 2 uA from 175 ns
 after EN falls (the same dev run).
+
+## Model: small-signal tank capacitance reads the frequency 1.8% low
+
+The first cut of the model took each code's capacitance from the tank's small-signal admittance and a
+single tanh for the varactor. Its small-signal resonance at code 0 was 2.486 GHz against 2.531 GHz for
+the oscillating transistors (model bench at tt, commit c153815), since the swing lowers both the pair's
+capacitance and the varactor's mean capacitance. Driven runs of the tank without its inductor now give
+the pair's capacitance and conductance against swing, and the varactor is three tanh steps. A cubic
+conductance then set the model's swing 6 to 21% above the transistors', and the error was 0.33% at tt.
+A current-limited (tanh) pair brought the swing within 1% and the error to 0.09% (commit 3b11bc4 at tt).
+At slow the error still grew with code, to 0.31% at code 7, because the pair's capacitance change was
+taken at code 0 only. It is now taken at codes 0 and 7 and blended by the number of units on.
+
+## Model: varactor fit that cancelled large terms
+
+At fast the two-step fit of the varactor's C-V settled on a step 1200 V wide with levels of about
+1 mF that cancelled each other (model bench at fast on commit 3b11bc4). Every model run then stopped
+on a time step too small at tankp. The fit now holds widths to 0.02 to 0.8 V, middles to the measured
+span and levels to twice the largest measured capacitance, and a third step takes the bend above 1 V.
