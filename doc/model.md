@@ -121,8 +121,10 @@ same Q(V), although the varactor's threshold moves with its channel-to-bulk volt
 only checked at mid tune, as the specification asks.
 
 The project rows model_band_low and model_band_high hold the model's own band, over codes 0 to 7 and
-VTUNE 0.1 to 1.1 V, to the specification's 2.400 to 2.4835 GHz. Records too long for the transistors, such as the sequencer's
-bench, are to run on the model in place of the macro, so the model must cover the band on its own.
+VTUNE 0.1 to 1.1 V, to the specification's 2.400 to 2.4835 GHz. Records too long for the transistors,
+such as the tuning curves below, run on the model in place of the macro, so the model must cover the
+band on its own. The bottom of the band is judged at fast and the top at slow, where each has least
+margin in the tune bench and in the model, so the planted fault below reruns one corner.
 
 ## Tuning curves
 
