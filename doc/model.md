@@ -141,10 +141,16 @@ three runs in the table above.
 
 ## Planted fault
 
-tests/faults/tank_inductance_value.patch enters the tank inductor as 1.2 nH a side instead of 1 nH.
-The model takes the inductance from its run of lirano_ind, so its whole band moves down by about 9%
-and model_band_high fails. The [[fault]] entry names that row. In the model bench at tt on a patched
-copy (commit 6fe55ad) the model's top was 2.4650 GHz against 2.4835. model_agreement read 0.58% there
-as well, above its 0.5%. The swing at code 0 was then 0.95 V peak-to-peak, above the larger drive
-level (0.45 V peak), so the pair's capacitance change was extrapolated a little there. We have not analysed it
-further.
+tests/faults/tank_inductance_value.patch enters the tank inductor as 1.1 nH a side instead of 1 nH.
+The model takes the inductance from its run of lirano_ind, so its whole band moves down by about 5%
+and model_band_high fails at slow. The [[fault]] entry names that row. In the model bench at slow on a
+patched copy of commit 25be956 the model's top was 2.4728 GHz against 2.4835, and model_agreement read
+0.47% (`signoff sim signoff/lirano.toml model --corner slow -j 2`, 2026-12-25).
+
+The first version of the fault entered 1.2 nH. At tt the model's top was then 2.4650 GHz (patched copy
+of commit 6fe55ad), but at slow the transistor run's operating point failed in every method ngspice
+has (gmin and source stepping, then the transient fallback stopped on a time step too small at the
+READY node), so the bench gave no figure there and the fault could not count as caught. With the
+inductor as drawn, one of the four operating points of the deck for codes 0 to 3 at slow also needs
+the transient fallback (make curves on commit 0c57e1b), as the tune bench's do. That weakness stands
+in signoff/pending.
