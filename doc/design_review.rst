@@ -148,8 +148,9 @@ that has not been made yet is marked as such.
      - medium
      - An NMOS clamps the detector's divider to VSS in sleep, so the follower gates lose their bias
        through their 50 kOhm resistors within a few ns. The top bench prints t_sleep_ns, the time after
-       EN falls until the supply current stays below 2 uA (40 ns at slow on the drawn core in the CI run
-       of 2026-12-25). The crossing itself has not been rerun with the clamp.
+       EN falls until the supply current stays below 2 uA, in windows of one REFCLK period (45 ns at tt
+       and slow and 175 ns at fast in the clean-clone CI run on commit ba91782). The crossing itself has
+       not been rerun with the clamp.
      - The top bench's check c_idd_post at the crossings run; top.t_sleep_ns printed at every corner
    * - 17
      - Frequency drift after READY. At tt the varactor gates relaxed through 1.2 MOhm after READY (the

@@ -45,14 +45,15 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit f572a76, 2026-12-25, started 21:22 UTC, empty HOME, the
+The last clean-clone run of `.ci/run` (commit ba91782, 2026-12-25, started 23:23 UTC, empty HOME, the
 machine otherwise idle) passed: SIGNOFF PASS lirano_core (drc, lvs, pex, core_oscillates and the layout
-fault) and SIGNOFF OPEN lirano, 31 of 37 spec items met and the planted tail fault caught; the six
-items that failed are the rows with no bench yet (model, logic bench, reset test, flow), all in
-signoff/pending. CI wall time 1483 s and 175 CPU-minutes on 8 cores (174.6 user, 0.8 system), within
-the 30 minutes and 200 CPU-minutes that CI aims at; the ISF estimate took 82 of them (ngspice CPU time
-that it printed, 1590, 1760 and 1576 s at tt, slow and fast). The run before the ISF, tune and startup
-benches were shortened (commit 9f9d3cd) took 1962 s and 240 CPU-minutes.
+fault) and SIGNOFF PASS lirano, 39 of 39 spec items met (the stretch goal is reported, not judged) and
+the three planted faults caught (tail sleep switch, inductor value, ready count). Only SIGNOFF PASS is
+signed off. CI wall time 1912 s and 205 CPU-minutes on 8 cores (204.1 user, 1.3 system), over the 30
+minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending). The ISF estimate took 84 of
+them (ngspice CPU time that it printed, 1646, 1786 and 1632 s at tt, slow and fast) and the model
+bench 13 (207, 343 and 210 s), and its planted fault reran it at slow. The run on commit f572a76,
+before the model, logic and flow benches, took 1483 s and 175 CPU-minutes.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
 multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are
@@ -84,13 +85,19 @@ tt, slow and fast:
 | out_pulse_min (%) | at least 45 | 47.2 | 47.8 | 47.6 |
 | out_peak_min (V) | 90% of VDD | 1.226 | 1.097 | 1.338 |
 | function, missed checks | 0 | 0 | 0 | 0 |
+| model_agreement, model against transistors (%) | at most 0.5 | 0.180 | 0.219 | 0.099 |
+| model_band_low, model's lowest frequency (GHz) | at most 2.4 | | | 2.3369 |
+| model_band_high, model's highest frequency (GHz) | at least 2.4835 | | 2.5813 | |
+| logic_bench, failed checks | 0 | 0 (no corner) | | |
+| logic_reset, X or Z outputs | 0 | 0 (no corner) | | |
+| flow_routed, violations | 0 | 0 (no corner) | | |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.2948, 0.1245 (slow and fast Liberty) | | |
 
 The trip rows held in every sample: trip_weakest and trip_not_early in 30 samples at slow, and in 5
-samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model row has no bench
-yet and stands in signoff/pending. The logic bench, reset test and flow were added after that CI run.
-Run alone with `signoff sim` on commit b18045c, they met their rows: no failed check and no unknown
-output in Icarus, no routing or antenna violation, and worst slack 0.2948 ns at slow and 0.1245 ns at
-fast (doc/sequencer.md). Beyond the three corners, the
+samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model figures are the
+Verilog-A model's (doc/model.md), the logic and flow figures the sequencer's RTL in Icarus and its
+routed layout from the stock OpenROAD flow (doc/sequencer.md). The datasheet (doc/datasheet.md) takes
+its figures from the same run. Beyond the three corners, the
 crossings and EN-phase records (doc/records.md) found an output runt at one EN phase and an output
 duty of 71.8% at one crossing; both stand open in signoff/pending.
 

@@ -108,10 +108,11 @@ together with the other blocks as schematics. "Schematic" means a block alone as
 | Largest device voltage, wake to sleep | any terminal pair of a core or tail device | 1.292 (slow) | 1.416 | 1.546 (fast) | at most 1.6 (project) | V | extracted | A |
 | Largest device voltage, over tune | every code and VTUNE | 1.273 (slow) | 1.412 | 1.551 (fast) | at most 1.6 (project) | V | extracted | A |
 | Buffer self-bias loop phase margin | | 73.9 (tt) | 73.9 | 79.8 (fast) | at least 60 | deg | schematic | A |
-| **Model agreement** | largest frequency error of the model over codes 0 to 7, VTUNE 0.6 V | | | | at most 0.5 | % | model | not characterised |
+| Model agreement | largest frequency error of the model over codes 0 to 7, VTUNE 0.6 V | 0.099 (fast) | 0.180 | 0.219 (slow) | at most 0.5 | % | model against extracted | A |
+| Model band | codes 0 to 7, VTUNE 0.1 to 1.1 V | 2.3369 to 2.7875 (fast) | 2.2591 to 2.6798 | 2.1829 to 2.5813 (slow) | 2.400 to 2.4835 inside (project) | GHz | model | A |
 
-The model agreement row is not characterised because the Verilog-A model is not built yet. Its figure
-comes with the model bench.
+The model (the note on the Verilog-A model) takes its parameters from block runs at the same corner,
+and its frequency is compared with the transistors' at every code at VTUNE 0.6 V in the same bench.
 
 Limits marked "project" are the project's own, which the specification does not set, and the rest are
 the specification's. Supply power
@@ -130,7 +131,8 @@ and about twice at fast, where the step moves up the range.
 
 ![Tuning curves per code](img/tuning_curves.png)
 
-The plot of the tuning curves comes with the model and is not drawn yet.
+The curves above are the model's, at 50 mV steps of VTUNE, from `make curves` on commit 0c57e1b
+(the same model and bench as run A). The model is checked against the transistors at mid tune only.
 
 Frequencies from the tune testbench at tt, and the mean slope (f(1.1 V) - f(0.1 V)) / 1 V at each
 corner (run A):
@@ -234,25 +236,24 @@ the phase. The ISF's linearity check (kicks twice as large on TANKP, code 0) mov
 ## Power by block
 
 The top testbench splits the supply power after READY into the tail current, which flows from VDD
-through the inductor and the pair, and the rest. At tt, code 4, VTUNE 0.6 V (run B):
+through the inductor and the pair, the two buffers (the current through each buffer's two supply
+headers) and the rest. Code 4, VTUNE 0.6 V, run A:
 
-| Block | Power (mW) | Share |
-|---|---|---|
-| pair and tail (1.592 mA) | 1.91 | 43% |
-| buffers, detector, sequencer and the tail's switches | 2.50 | 57% |
-| whole macro from VDD | 4.41 | |
+| Block | tt (mW) | slow (mW) | fast (mW) |
+|---|---|---|---|
+| pair and tail | 1.91 | 1.64 | 2.15 |
+| two buffers | 2.11 | 1.41 | 2.95 |
+| detector, sequencer, tail switches and retiming | 0.39 | 0.29 | 0.52 |
+| whole macro from VDD | 4.41 | 3.34 | 5.62 |
 
-The bench now also prints the two buffers' share (p_buffers_mw, the current through each buffer's
-two supply headers). Run B was made before the probe of that current was mended, so the buffers' own
-figure in a whole-macro run is not characterised yet. The buffer note gives 0.85 mA a side at tt from
-a development deck of the buffer alone, made before its enable was retimed. The IBIAS reference
-(100 uA) comes from the bench's own supply and is not in these figures.
+The buffers take about half of the power, more than the oscillator itself at tt and fast. The IBIAS
+reference (100 uA) comes from the bench's own supply and is not in these figures.
 
 ## Wake and sleep
 
 ![Wake and sleep at tt](img/wake.png)
 
-The plot shows one wake, run and sleep of the whole macro at tt, code 4 (run B, the file
+The plot shows one wake, run and sleep of the whole macro at tt, code 4 (run A, the file
 wake_waveform.txt that the top testbench writes, one point every 2 ns). The tank envelope is the peak
 of the differential tank voltage in each 2 ns window.
 
@@ -265,7 +266,7 @@ of the differential tank voltage in each 2 ns window.
 | READY rises, SETTLE falls | 149.3 | four rising REFCLK edges after the edge that registered TRIP |
 | amplitude at READY | | 99.0% of its settled value (0.335 V against 0.339 V peak, differential) |
 | EN falls | 328.5 | READY, WAKE and CLKD fall within a gate delay |
-| supply current below 2 uA | 368.5 | 40 ns after EN falls |
+| supply current below 2 uA | 373.5 | 45 ns after EN falls, in windows of one REFCLK period |
 
 READY follows TRIP by a whole number of REFCLK cycles, so EN to READY moves in steps of the REFCLK
 period with the phase of EN against REFCLK and with the time the detector takes to trip. The EN-phase
@@ -274,10 +275,9 @@ sweep at slow gave 149.3 to 176.3 ns over seven phases at codes 4 and 7 (the rec
 TRIP that drops before READY restarts the count.
 
 Sleep entry is slower at fast. After EN falls the supply current there relaxes from 3.0 uA to 1.9 uA
-over about 200 ns, and it stays below 2 uA from 175 ns after EN falls (run D, in windows of one REFCLK
-period). The steady sleep current there is 1.485 uA (sleep testbench, run A). Run A measured in 20 ns
-windows, which held one or two edges of the sequencer's clock gate and read up to 0.4 uA apart, so
-it gave no time within its 220 ns.
+over about 200 ns, and it stays below 2 uA from 175 ns after EN falls (run A, in windows of one REFCLK
+period), against 45 ns at tt and slow. The steady sleep current there is 1.485 uA (sleep testbench,
+run A).
 
 ## Start-up over mismatch
 
@@ -316,11 +316,8 @@ These cases stand open in signoff/pending.
 
 | Figure | Reason |
 |---|---|
-| model agreement | the Verilog-A model is not built yet |
-| tuning-curve plot | comes with the model |
 | VTUNE step response | no testbench steps VTUNE while the macro runs, so only the gate time constant is known |
 | supply pushing at tt and mid tune | no run varies the supply at tt, and the crossings give two points at ss, 85 C |
-| buffers' share of the power in a whole-macro run | the header probe was mended after run B |
 | drift after READY in a sign-off run | the testbench that prints it is not built |
 | phase noise at offsets other than 1 MHz | the estimate is taken at 1 MHz only |
 | output impedance needed from the IBIAS source | the benches use one kit PMOS mirror and do not vary it |
@@ -329,17 +326,14 @@ These cases stand open in signoff/pending.
 
 | Run | Command | Commit, date | Netlist |
 |---|---|---|---|
-| A | the clean-clone run of `.ci/run` (`signoff run` on both configurations, tt, slow and fast) | f572a76, 2026-12-25 | core extracted, other blocks schematic |
-| B | `signoff sim signoff/lirano.toml top --corner tt -j 2 --out build/sim_top` | 979741e, 2026-12-25 | core extracted, other blocks schematic |
+| A | the clean-clone run of `.ci/run` (`signoff run` on both configurations, tt, slow and fast), started 2026-12-25 23:23 UTC | ba91782, 2026-12-25 | core extracted, other blocks schematic |
 | C | `make crossings RECORD_JOBS=3` (the records note) | 8956199, 2026-12-25 | core extracted, other blocks schematic |
-| D | `signoff sim signoff/lirano.toml top --corner fast -j 2 --out build/sim_topfast` | 7cb6cfd with the top bench's sleep windows of one REFCLK period, 2026-12-25 | core extracted, other blocks schematic |
 
 The plots are drawn by tools/plots.py (`make plots`) from the run folders, never by hand:
 
 ```
-make plots RUN=<spec folder of run A> TOP_RUN=build/sim_top/spec \
-    NOTE="clean-clone CI run on commit f572a76" TOP_NOTE="signoff sim top on commit 979741e, extracted core"
+make plots RUN=<spec folder of run A> NOTE="clean-clone CI run on commit ba91782"
 ```
 
 The ISF and phase-noise plots read pnoise/tt/pnoise.json of run A, and the wake plot reads
-top/tt/wake_waveform.txt of run B.
+top/tt/wake_waveform.txt of run A.

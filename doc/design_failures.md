@@ -423,3 +423,17 @@ At fast the two-step fit of the varactor's C-V settled on a step 1200 V wide wit
 1 mF that cancelled each other (model bench at fast on commit 3b11bc4). Every model run then stopped
 on a time step too small at tankp. The fit now holds widths to 0.02 to 0.8 V, middles to the measured
 span and levels to twice the largest measured capacitance, and a third step takes the bend above 1 V.
+
+## CI over its time budget (open)
+
+CI aims at 30 minutes and 200 CPU-minutes on 8 cores. On commit 8e02270 the clean-clone run took
+3749 s and 459 CPU-minutes. The first attempt moved every bench to the trapezoidal rule, shortened the
+tune and ISF runs and spread the ISF runs over three workers: 1895 s and 234 CPU-minutes on commit
+b62ef0d. The second shortened the ISF settling from 40 to 28 ns, took each net's mean ISF from one
+injected run against the reference run instead of a pair, read the tune frequency over 12 periods and
+ran the tune and startup benches at reltol 1e-3, each checked against the figures before it (the note
+on the phase-noise estimate, and the comments in the decks): 1483 s and 175 CPU-minutes on commit
+f572a76. The model, logic and flow benches then added about 30 CPU-minutes, and the run on commit
+ba91782 took 1912 s and 205. The model's planted fault reruns the model bench at slow after every row
+has run, so its four minutes add to the wall time in full. Not tried yet: running the two sign-off
+configurations side by side, and a shorter model bench.
