@@ -19,21 +19,22 @@ def head(title, header, netlist):
     return [f"* {title}", f".include {header}", f".include {netlist}"]
 
 
+PIN_SOURCES = [
+    "vtunesrc vtsrc 0 {vtune}",
+    "rtunesrc vtsrc vtune 1k",
+    "vb2 b2src 0 {vdd*floor(code/4)}",
+    "vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}",
+    "vb0 b0src 0 {vdd*(code-2*floor(code/2))}",
+    "rb2 b2src b2 1k",
+    "rb1 b1src b1 1k",
+    "rb0 b0src b0 1k",
+]
+
+
 def pins(root, code_param=True):
     """Bias and pins as the tune bench drives them."""
-    lines = [
-        f".include {root}/benches/bias.spice",
-        ".param code=0 vtune=0.6" if code_param else ".param vtune=0.6",
-        "vtunesrc vtsrc 0 {vtune}",
-        "rtunesrc vtsrc vtune 1k",
-        "vb2 b2src 0 {vdd*floor(code/4)}",
-        "vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}",
-        "vb0 b0src 0 {vdd*(code-2*floor(code/2))}",
-        "rb2 b2src b2 1k",
-        "rb1 b1src b1 1k",
-        "rb0 b0src b0 1k",
-    ]
-    return lines
+    return [f".include {root}/benches/bias.spice",
+            ".param code=0 vtune=0.6" if code_param else ".param vtune=0.6"] + PIN_SOURCES
 
 
 def assembly(inductor=True):
@@ -220,14 +221,7 @@ def model_deck(osdi, parameters, vdd, temp, points):
         f".temp {temp}",
         ".option method=trap",
         model_line(parameters),
-        "vtunesrc vtsrc 0 {vtune}",
-        "rtunesrc vtsrc vtune 1k",
-        "vb2 b2src 0 {vdd*floor(code/4)}",
-        "vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}",
-        "vb0 b0src 0 {vdd*(code-2*floor(code/2))}",
-        "rb2 b2src b2 1k",
-        "rb1 b1src b1 1k",
-        "rb0 b0src b0 1k",
+        *PIN_SOURCES,
         KICK,
         "ntank tankp tankn vtune b2 b1 b0 tank",
         "",
