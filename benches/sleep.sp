@@ -24,7 +24,10 @@ cready ready 0 50f
 .control
 set num_threads=1
 save i(vdd) i(vibias) i(vvbias) v(ready) v(outp) v(outn)
-tran 10p 200n 0 20p
+* Steps of up to 100 ps: the fast figure, the largest, read 1.48499 against 1.48511 uA at 20 ps, in a
+* fifth of the time. The nA figures of tt and slow rose by 5% and 110% (dev runs, 2026-12-25), three
+* decades under the limit.
+tran 10p 200n 0 100p
 meas tran idd avg i(vdd) from=150n to=200n
 meas tran iib avg i(vibias) from=150n to=200n
 meas tran ivb avg i(vvbias) from=150n to=200n

@@ -141,11 +141,13 @@ three runs in the table above.
 
 ## Planted fault
 
-tests/faults/tank_inductance_value.patch enters the tank inductor as 1.1 nH a side instead of 1 nH.
-The model takes the inductance from its run of lirano_ind, so its whole band moves down by about 5%
-and model_band_high fails at slow. The [[fault]] entry names that row. In the model bench at slow on a
-patched copy of commit 25be956 the model's top was 2.4728 GHz against 2.4835, and model_agreement read
-0.47% (`signoff sim signoff/lirano.toml model --corner slow -j 2`, 2026-12-25).
+tests/faults/tank_inductance_value.patch enters the tank inductor as 0.9 nH a side instead of 1 nH.
+The model takes the inductance from its run of lirano_ind, so its whole band moves up by about 5% and
+model_band_low fails at fast, the quickest corner of the bench. The [[fault]] entry names that row. In
+the model bench at fast on a patched copy of commit 5e5dad1 the model's bottom was 2.4576 GHz against
+2.400 (`signoff sim signoff/lirano.toml model --corner fast -j 2`, 2026-12-25). A 1.1 nH version
+failed model_band_high at slow (2.4728 GHz against 2.4835, patched copy of commit 25be956), but the
+bench takes half as long again at slow.
 
 The first version of the fault entered 1.2 nH. At tt the model's top was then 2.4650 GHz (patched copy
 of commit 6fe55ad), but at slow the transistor run's operating point failed in every method ngspice
