@@ -14,13 +14,11 @@ signoff: build
 	signoff run signoff/lirano_core.toml
 	signoff run signoff/lirano.toml
 
-# The two configurations run side by side, each into its own log, printed once both are done.
+# One configuration after the other: side by side they gave 2160 s and 249 CPU-minutes against 1912
+# and 205 (clean-clone CI runs on commits 713dcdd and ba91782), since sixteen jobs share eight cores.
 test: build test-isf check-layout
-	signoff run signoff/lirano_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/lirano.toml > build/signoff_macro.log 2>&1; macro=$$?; \
-	wait $$core; core=$$?; \
-	cat build/signoff_core.log build/signoff_macro.log; \
-	test $$core -eq 0 && test $$macro -eq 0
+	signoff run signoff/lirano_core.toml
+	signoff run signoff/lirano.toml
 	@echo "Open items in signoff/pending:"; cat signoff/pending
 
 clean:

@@ -45,15 +45,19 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit ba91782, 2026-12-25, started 23:23 UTC, empty HOME, the
+The last clean-clone run of `.ci/run` (commit 713dcdd, 2026-12-26, started 00:14 UTC, empty HOME, the
 machine otherwise idle) passed: SIGNOFF PASS lirano_core (drc, lvs, pex, core_oscillates and the layout
 fault) and SIGNOFF PASS lirano, 39 of 39 spec items met (the stretch goal is reported, not judged) and
 the three planted faults caught (tail sleep switch, inductor value, ready count). Only SIGNOFF PASS is
-signed off. CI wall time 1912 s and 205 CPU-minutes on 8 cores (204.1 user, 1.3 system), over the 30
-minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending). The ISF estimate took 84 of
-them (ngspice CPU time that it printed, 1646, 1786 and 1632 s at tt, slow and fast) and the model
-bench 13 (207, 343 and 210 s), and its planted fault reran it at slow. The run on commit f572a76,
-before the model, logic and flow benches, took 1483 s and 175 CPU-minutes.
+signed off. CI wall time 2160 s and 249 CPU-minutes on 8 cores (247.3 user, 1.4 system), over the 30
+minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending). That run started the two
+configurations side by side, and sixteen jobs on eight cores raised the CPU time itself (the ISF
+estimate's ngspice time was 2095, 2351 and 2072 s at tt, slow and fast against 1646, 1786 and 1632 s
+one run earlier), so `make test` runs them one after the other again. The run before it, on commit
+ba91782 (one after the other, the sleep bench at 20 ps steps and the model fault judged at slow), gave
+the same figures except the sleep currents at tt and slow (0.0314 and 0.0010 uA) in 1912 s and 205
+CPU-minutes. The commits after 713dcdd change only the Makefile's order and documents, and CI was not
+run on them.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
 multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are
@@ -77,7 +81,7 @@ tt, slow and fast:
 | wake_time_weakest, code 7 (ns) | at most 250 | 151.3 | 176.3 | 151.2 |
 | wake_amplitude_weakest (%) | at least 90 | 99.2 | 99.0 | 100.0 |
 | startup_mismatch, smallest of 30 samples (mV) | at least 400 | | 491.7 | |
-| sleep_current (uA) | at most 2.0 | 0.0314 | 0.0010 | 1.485 |
+| sleep_current (uA) | at most 2.0 | 0.0329 | 0.0022 | 1.485 |
 | buffer_stability, phase margin (deg) | at least 60 | 73.9 | 78.4 | 79.8 |
 | stress_top (V) | at most 1.6 | 1.416 | 1.292 | 1.546 |
 | stress_tune (V) | at most 1.6 | 1.412 | 1.273 | 1.551 |

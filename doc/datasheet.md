@@ -104,7 +104,7 @@ together with the other blocks as schematics. "Schematic" means a block alone as
 | Amplitude at READY, weakest case | as above, code 7 | 99.0 (slow) | 99.2 | 100.0 (fast) | at least 90 | % | extracted | A |
 | Tail current 30 ns after EN | | 1.33 (slow) | 1.57 | 1.64 (fast) | | mA | extracted | A |
 | Start-up swing over mismatch | slow only, code 7, VTUNE 0.1 V, 150 ns after WAKE, 30 samples | 491.7 | 514.7 (mean) | 556.6 | at least 400 | mV | extracted | A |
-| Sleep current | EN low, REFCLK running, into VDD, IBIAS and VBIAS | 0.0010 (slow) | 0.031 | 1.485 (fast) | at most 2 | uA | extracted | A |
+| Sleep current | EN low, REFCLK running, into VDD, IBIAS and VBIAS | 0.0022 (slow) | 0.033 | 1.485 (fast) | at most 2 | uA | extracted | A |
 | Largest device voltage, wake to sleep | any terminal pair of a core or tail device | 1.292 (slow) | 1.416 | 1.546 (fast) | at most 1.6 (project) | V | extracted | A |
 | Largest device voltage, over tune | every code and VTUNE | 1.273 (slow) | 1.412 | 1.551 (fast) | at most 1.6 (project) | V | extracted | A |
 | Buffer self-bias loop phase margin | | 73.9 (tt) | 73.9 | 79.8 (fast) | at least 60 | deg | schematic | A |
@@ -326,13 +326,13 @@ These cases stand open in signoff/pending.
 
 | Run | Command | Commit, date | Netlist |
 |---|---|---|---|
-| A | the clean-clone run of `.ci/run` (`signoff run` on both configurations, tt, slow and fast), started 2026-12-25 23:23 UTC | ba91782, 2026-12-25 | core extracted, other blocks schematic |
+| A | the clean-clone run of `.ci/run` (`signoff run` on both configurations, tt, slow and fast), started 2026-12-26 00:14 UTC | 713dcdd, 2026-12-26 | core extracted, other blocks schematic |
 | C | `make crossings RECORD_JOBS=3` (the records note) | 8956199, 2026-12-25 | core extracted, other blocks schematic |
 
 The plots are drawn by tools/plots.py (`make plots`) from the run folders, never by hand:
 
 ```
-make plots RUN=<spec folder of run A> NOTE="clean-clone CI run on commit ba91782"
+make plots RUN=<spec folder of run A> NOTE="clean-clone CI run on commit 713dcdd"
 ```
 
 The ISF and phase-noise plots read pnoise/tt/pnoise.json of run A, and the wake plot reads

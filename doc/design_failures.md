@@ -435,5 +435,10 @@ ran the tune and startup benches at reltol 1e-3, each checked against the figure
 on the phase-noise estimate, and the comments in the decks): 1483 s and 175 CPU-minutes on commit
 f572a76. The model, logic and flow benches then added about 30 CPU-minutes, and the run on commit
 ba91782 took 1912 s and 205. The model's planted fault reruns the model bench at slow after every row
-has run, so its four minutes add to the wall time in full. Not tried yet: running the two sign-off
-configurations side by side, and a shorter model bench.
+has run, so its four minutes add to the wall time in full. The third attempt (commit 713dcdd) let the
+sleep bench step up to 100 ps (a fifth of its time, the fast figure within 0.01%), judged the model
+fault at fast, the bench's quickest corner, with the inductor entered 10% low, and started the two
+sign-off configurations side by side. That run took 2160 s and 249 CPU-minutes: sixteen jobs on eight
+cores made every job slower in CPU time as well (the ISF estimate's ngspice time rose by 27% at tt),
+so the configurations run one after the other again. That order with the first two changes has not
+been run whole. Not tried yet: a shorter model bench, and fewer jobs at once inside signoff run.
