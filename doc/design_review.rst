@@ -286,3 +286,19 @@ that has not been made yet is marked as such.
      - medium
      - Open, not analysed yet.
      - signoff/pending output_duty_cold
+   * - 31
+     - Top bench's sleep-entry windows of 20 ns, shorter than a REFCLK period: at fast the current into
+       VDD read 1.60 to 2.00 uA from window to window and t_sleep_ns 210 with sleep_reached 0 (clean-clone
+       CI run on f572a76).
+     - low
+     - Windows of one REFCLK period: 175 ns at fast, 45 ns at tt and slow (clean-clone CI run on
+       713dcdd).
+     - top.t_sleep_ns and sleep_reached at every corner
+   * - 32
+     - The model bench's transistor decks reach their operating point at slow partly through ngspice's
+       transient fallback; with the inductor entered 20% high the fallback failed and the bench gave no
+       figure (signoff run --only faults on 25be956).
+     - medium
+     - Open. The planted inductor fault enters 10% low and is judged at fast, where the bench gave a
+       figure (model bench on a patched copy of 5e5dad1).
+     - signoff/pending model_bench_op; the fault tank_inductance_value in CI

@@ -73,6 +73,22 @@ READ_FREQUENCY = [
 ]
 
 
+def frequency_run(code, tune, label):
+    """One kicked run at (code, tune), as the tune bench reads it."""
+    return [
+        f"alterparam code = {code}",
+        f"alterparam vtune = {tune}",
+        "reset",
+        "save v(tankp) v(tankn)",
+        "option reltol=1e-3",
+        "tran 4p 16.5n 9n 4p",
+        *READ_FREQUENCY,
+        f"echo {label} f_hz = $&fnow",
+        f"echo {label} vpp_v = $&vppnow",
+        "destroy all",
+    ]
+
+
 def transistor_deck(header, netlist, root, codes):
     lines = head(f"Lirano model bench: transistor frequency at tune {TUNE_MID} V, codes "
                  f"{codes[0]} to {codes[-1]}", header, netlist)
@@ -80,18 +96,7 @@ def transistor_deck(header, netlist, root, codes):
                                          # as in the tune bench, for the tail filter's 10 us
                                          "optran 1 1 1 100n 200u 0"]
     for code in codes:
-        lines += [
-            f"alterparam code = {code}",
-            f"alterparam vtune = {TUNE_MID}",
-            "reset",
-            "save v(tankp) v(tankn)",
-            "option reltol=1e-3",
-            "tran 4p 16.5n 9n 4p",
-            *READ_FREQUENCY,
-            f"echo transistor code {code} f_hz = $&fnow",
-            f"echo transistor code {code} vpp_v = $&vppnow",
-            "destroy all",
-        ]
+        lines += frequency_run(code, TUNE_MID, f"transistor code {code}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -230,17 +235,6 @@ def model_deck(osdi, parameters, vdd, temp, points):
         "set num_threads=1",
     ]
     for code, tune in points:
-        lines += [
-            f"alterparam code = {code}",
-            f"alterparam vtune = {tune}",
-            "reset",
-            "save v(tankp) v(tankn)",
-            "option reltol=1e-3",
-            "tran 4p 16.5n 9n 4p",
-            *READ_FREQUENCY,
-            f"echo model code {code} tune {tune} f_hz = $&fnow",
-            f"echo model code {code} tune {tune} vpp_v = $&vppnow",
-            "destroy all",
-        ]
+        lines += frequency_run(code, tune, f"model code {code} tune {tune}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
