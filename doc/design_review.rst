@@ -302,3 +302,20 @@ that has not been made yet is marked as such.
      - Open. The planted inductor fault enters 10% low and is judged at fast, where the bench gave a
        figure (model bench on a patched copy of 5e5dad1).
      - signoff/pending model_bench_op; the fault tank_inductance_value in CI
+   * - 33
+     - First wake soon after a fast supply ramp. The varactor gates, lifted above VBIAS, are not back by
+       READY, so the frequency is off.
+     - medium
+     - Hold EN low for several gate time constants (datasheet).
+     - No testbench ramps the supply
+   * - 34
+     - EN high from power-up. No register is reset, so READY can rise before the tank starts.
+     - high
+     - EN must be low at least once after VDD is up (datasheet, sequencer note).
+     - Not covered by a testbench
+   * - 35
+     - Supply noise. Above about 24 kHz the varactor gates follow VDD through their coupling caps, far
+       beyond the DC pushing.
+     - medium
+     - VDD as quiet as VTUNE (datasheet). The estimate leaves supply noise out.
+     - Not characterised

@@ -34,7 +34,7 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 | Pin | Dir | Level | Use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for every block |
-| EN | in | CMOS | high wakes the macro, low puts it to sleep at once |
+| EN | in | CMOS | high wakes the macro, low puts it to sleep at once. Must be low at least once after VDD is up, since EN low is the sequencer's only reset |
 | REFCLK | in | CMOS, 40 MHz | clocks the comparator and the sequencer, gated by EN at the input |
 | B2, B1, B0 | in | CMOS | bank code 4 B2 + 2 B1 + B0, code 0 is the highest frequency |
 | VTUNE | in | 0.1 to 1.1 V | fine tune, a higher voltage gives a higher frequency |

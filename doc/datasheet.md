@@ -44,7 +44,7 @@ this one describe each block.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | one supply for every block, the inductor's centre tap included |
 | VSS | supply | 0 V | ground and substrate |
-| EN | input | CMOS | high wakes the macro, low puts it to sleep at once |
+| EN | input | CMOS | high wakes the macro, low puts it to sleep at once. Must be low at least once after VDD is up, since EN low is the sequencer's only reset |
 | REFCLK | input | CMOS, 40 MHz | clocks the comparator and the sequencer, and may keep running in sleep |
 | B2, B1, B0 | input | CMOS | bank code 4 B2 + 2 B1 + B0, where code 0 is the highest frequency |
 | VTUNE | input | 0.1 to 1.1 V | fine tune, a higher voltage gives a higher frequency |
@@ -200,8 +200,11 @@ drift during a packet.
 
 **Supply.** The crossings record (run C) ran the tune testbench at ss, 85 C with wcs passives at 1.08
 and 1.32 V. The lowest frequency (code 7, VTUNE 0.1 V) moved from 2.1865 to 2.1925 GHz and the highest
-(code 0, VTUNE 1.1 V) from 2.5680 to 2.5760 GHz, which is about +25 and +33 MHz/V. Supply pushing at
-tt and at mid tune is not characterised yet.
+(code 0, VTUNE 1.1 V) from 2.5680 to 2.5760 GHz, which is about +25 and +33 MHz/V. These are DC figures,
+with the varactor gates held at VBIAS through 1.2 MOhm. Above about 24 kHz the gates follow VDD, through
+the inductor's centre tap and their coupling caps, so supply noise at 1 MHz offset moves the frequency
+nearly as strongly as an opposite change of VTUNE. VDD must therefore be as quiet as VTUNE. Supply
+pushing at tt, at mid tune and above 24 kHz is not characterised yet.
 
 ## Phase noise
 
@@ -210,7 +213,7 @@ sensitivity function (ISF) of the net where it acts. At tt the bias group domina
 thermal noise of the 1 kOhm source that the testbench puts on VTUNE, which the steep mid-tune slope
 turns into frequency noise (-113.6 dBc/Hz by itself at code 0). A driver on VTUNE that is noisier
 than a 1 kOhm resistor (4 nV per root Hz) raises the figure outside the PLL's loop bandwidth by the
-same ratio.
+same ratio. Supply noise is not in the estimate (see the supply paragraph under frequency pushing).
 
 ![Phase-noise parts at tt](img/pnoise_parts.png)
 
@@ -299,7 +302,7 @@ offset (about 1.7 mV sigma, the buffer and detector note).
 
 ## Known limitations
 
-These cases stand open in signoff/pending.
+The first four cases stand open in signoff/pending.
 
 - At slow, code 7, with EN 21 ns after a REFCLK edge, the first OUTN pulse was 21.8% of the period and
   peaked at 0.76 V, because the buffer's retiming flip-flop met READY's slow edge (EN-phase sweep,
@@ -311,13 +314,17 @@ These cases stand open in signoff/pending.
   varactor gate bypass holds the gates about 7.6 mV below VBIAS during SETTLE (the note on wake,
   settle and sleep entry, a development deck).
 - The stretch goal of -115 dBc/Hz at tt is missed by 4.6 dB.
+- A first wake within several varactor gate time constants (6.7 us) of a fast supply ramp reaches READY
+  with the frequency off by far more than the drift above, because the ramp couples the varactor gates
+  above VBIAS and the bypass does not bring them back by READY (the note on wake, settle and sleep
+  entry). Hold EN low for several of those time constants after the supply is up to avoid it.
 
 ## Not characterised
 
 | Figure | Reason |
 |---|---|
 | VTUNE step response | no testbench steps VTUNE while the macro runs, so only the gate time constant is known |
-| supply pushing at tt and mid tune | no run varies the supply at tt, and the crossings give two points at ss, 85 C |
+| supply pushing at tt, at mid tune and above 24 kHz | no run varies the supply at tt or while the macro runs, and the crossings give two DC points at ss, 85 C |
 | drift after READY in a sign-off run | the testbench that prints it is not built |
 | phase noise at offsets other than 1 MHz | the estimate is taken at 1 MHz only |
 | output impedance needed from the IBIAS source | the benches use one kit PMOS mirror and do not vary it |

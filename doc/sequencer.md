@@ -49,6 +49,8 @@ is the asynchronous reset of the TRIP register, the counter and the READY regist
 clock-to-output delay after EN falls. READY is also ANDed with EN, so it falls within a gate delay. The
 two synchroniser cycles pass during start-up, well before the detector can trip (about 50 ns), so they add
 nothing to the wake time.
+With EN high from power-up no register is reset and READY can rise at once, so EN must be low at least
+once after VDD is up.
 
 CLKD is the gated clock ANDed with WAKE and with the synchroniser's output, so the comparator makes its
 first decision on the falling edge after edge 2. Earlier decisions could not be registered, since the TRIP

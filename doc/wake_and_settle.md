@@ -1,8 +1,15 @@
 # Wake, settle and sleep entry
 
 The tail current and the bias nodes of the core must reach their running values between EN and READY,
-so that a PLL that starts at READY sees a steady frequency. SETTLE (EN and not READY) drives this in two
-blocks: the tail (lirano_tail) and the varactor gate bypass of the core (lirano_core).
+so that a PLL that starts at READY sees a steady frequency. This holds for a wake from sleep. After a fast
+supply ramp the varactor gates start above VBIAS, coupled up through their coupling caps, and the bypass
+does not bring them back by READY. A first wake within several gate time constants (6.7 us, the 1.2 MOhm
+gate resistor times the coupling cap and varactor) of the ramp therefore reaches READY with the frequency
+off by far more than the drift described below, and it settles with that time constant. No testbench
+ramps the supply. Each starts from an operating point, where the varactor gates already sit at VBIAS.
+
+SETTLE (EN and not READY) drives the settling in two blocks: the tail (lirano_tail) and the varactor
+gate bypass of the core (lirano_core).
 
 ## Tail during SETTLE
 
