@@ -45,19 +45,14 @@ sequencer are not drawn yet and are simulated as schematics with estimated wire 
 
 ## Results
 
-The last clean-clone run of `.ci/run` (commit 713dcdd, 2026-12-26, started 00:14 UTC, empty HOME, the
+The last clean-clone run of `.ci/run` (commit 0af1fe5, 2026-12-26, started 13:57 UTC, empty HOME, the
 machine otherwise idle) passed: SIGNOFF PASS lirano_core (drc, lvs, pex, core_oscillates and the layout
 fault) and SIGNOFF PASS lirano, 39 of 39 spec items met (the stretch goal is reported, not judged) and
 the three planted faults caught (tail sleep switch, inductor value, ready count). Only SIGNOFF PASS is
-signed off. CI wall time 2160 s and 249 CPU-minutes on 8 cores (247.3 user, 1.4 system), over the 30
-minutes and 200 CPU-minutes that CI aims at (ci_time in signoff/pending). That run started the two
-configurations side by side, and sixteen jobs on eight cores raised the CPU time itself (the ISF
-estimate's ngspice time was 2095, 2351 and 2072 s at tt, slow and fast against 1646, 1786 and 1632 s
-one run earlier), so `make test` runs them one after the other again. The run before it, on commit
-ba91782 (one after the other, the sleep bench at 20 ps steps and the model fault judged at slow), gave
-the same figures except the sleep currents at tt and slow (0.0314 and 0.0010 uA) in 1912 s and 205
-CPU-minutes. The commits after 713dcdd change only the Makefile's order and documents, and CI was not
-run on them.
+signed off. CI wall time 1679 s and 199 CPU-minutes on 8 cores (197.7 user, 1.1 system), inside the 30
+minutes and 200 CPU-minutes that CI aims at by one CPU-minute. The same order of runs took 1912 s and
+205 CPU-minutes on commit ba91782, so ci_time stays in signoff/pending. Every figure in the table below
+equals that of the clean-clone run on commit 713dcdd, which the datasheet names as its run A.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
 multi-finger form (`make pex`, doc/core_layout.md). Inductor, tail, buffers, detector and sequencer are
@@ -71,7 +66,7 @@ tt, slow and fast:
 | band_low, lowest frequency (GHz) | at most 2.4 | 2.2616 | 2.1864 | 2.3463 |
 | band_high, highest frequency (GHz) | at least 2.4835 | 2.6639 | 2.5725 | 2.7671 |
 | band_no_gap, smallest code overlap (%) | at least 0 | 6.40 | 5.85 | 7.02 |
-| code_step (%) | at most 2 | 1.33 | 1.40 | 1.21 |
+| code_step (%) | at most 2 | 1.34 | 1.40 | 1.21 |
 | fine_tune (%) | at least 2.5 | 7.32 | 6.70 | 7.96 |
 | phase_noise, ISF estimate at 1 MHz (dBc/Hz) | at most -108 | -110.44 | -112.96 | -112.43 |
 | phase_noise_stretch (dBc/Hz) | at most -115 (goal) | -110.44 (missed) | | |
@@ -101,7 +96,7 @@ The trip rows held in every sample: trip_weakest and trip_not_early in 30 sample
 samples each at slow and 85 C, at slow with 1.32 V and 85 C, and at fast. The model figures are the
 Verilog-A model's (doc/model.md), the logic and flow figures the sequencer's RTL in Icarus and its
 routed layout from the stock OpenROAD flow (doc/sequencer.md). The datasheet (doc/datasheet.md) takes
-its figures from the same run. Beyond the three corners, the
+its figures from the run on commit 713dcdd. Beyond the three corners, the
 crossings and EN-phase records (doc/records.md) found an output runt at one EN phase and an output
 duty of 71.8% at one crossing; both stand open in signoff/pending.
 

@@ -440,5 +440,8 @@ sleep bench step up to 100 ps (a fifth of its time, the fast figure within 0.01%
 fault at fast, the bench's quickest corner, with the inductor entered 10% low, and started the two
 sign-off configurations side by side. That run took 2160 s and 249 CPU-minutes: sixteen jobs on eight
 cores made every job slower in CPU time as well (the ISF estimate's ngspice time rose by 27% at tt),
-so the configurations run one after the other again. That order with the first two changes has not
-been run whole. Not tried yet: a shorter model bench, and fewer jobs at once inside signoff run.
+so the configurations run one after the other again. That order with the first two changes took
+1679 s and 199 CPU-minutes (clean-clone run on commit 0af1fe5), inside the aim by one CPU-minute. The
+item stays open because one run cannot show so small a margin to hold, and because a 2-core machine
+needs about 100 of CI's 120 minutes for that CPU time, more on a slower machine. Not tried yet: a
+shorter model bench, and fewer jobs at once inside signoff run.
