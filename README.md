@@ -50,8 +50,9 @@ machine otherwise idle) passed: SIGNOFF PASS lirano_core (drc, lvs, pex, core_os
 fault) and SIGNOFF PASS lirano, 39 of 39 spec items met (the stretch goal is reported, not judged) and
 the three planted faults caught (tail sleep switch, inductor value, ready count). Only SIGNOFF PASS is
 signed off. CI wall time 1679 s and 199 CPU-minutes on 8 cores (197.7 user, 1.1 system), inside the 30
-minutes and 200 CPU-minutes that CI aims at by one CPU-minute. The same order of runs took 1912 s and
-205 CPU-minutes on commit ba91782, so ci_time stays in signoff/pending. Every figure in the table below
+minutes and 200 CPU-minutes that CI aims at by one CPU-minute. ci_time stays in signoff/pending, since
+one run cannot show so small a margin to hold and a 2-core machine needs about 100 of CI's 120 minutes
+for that CPU time. Every figure in the table below
 equals that of the clean-clone run on commit 713dcdd, which the datasheet names as its run A.
 
 The core is simulated as drawn: Magic's extraction with each device's fingers merged into the kit's
